@@ -1,0 +1,48 @@
+# tulsar: make typ | corners | cal SEED=7 | test
+# Every target runs from the project's root; results land in build/.
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+CONFIG := signoff/tulsar.toml
+SEED ?= 7
+CORNERS := tt,ss_cold,ff_hot
+BUILD := build
+
+.PHONY: typ corners cal rtl pytest rtltest test pending clean
+
+# The 8-step staircase on transistors at the typical corner (controller in d_cosim).
+typ:
+	signoff sim $(CONFIG) staircase --corner tt --out $(BUILD)/typ
+
+# The same staircase at every corner.
+corners:
+	signoff sim $(CONFIG) staircase --corner $(CORNERS) --out $(BUILD)/corners
+
+# Start-up calibration with one mismatch draw: offset before and after the trim.
+cal:
+	signoff sim $(CONFIG) cal --corner tt --samples 1 --seed $(SEED) --out $(BUILD)/cal-$(SEED)
+
+# The controller built from source: Icarus, and Yosys (read_slang) synthesis to generic cells.
+rtl:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -s tulsar_ctrl -o $(BUILD)/rtl/tulsar_ctrl.vvp rtl/tulsar_ctrl.sv
+	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/tulsar_ctrl.sv; synth -top tulsar_ctrl; stat" > /dev/null
+	grep -Eq "^ +[0-9]+ cells$$" $(BUILD)/rtl/synth.log
+
+# Tests of the project's measurements (python) and of the cal bench's offset search (Icarus).
+pytest:
+	cd python && python3 -m unittest discover -s tests -v
+
+rtltest:
+	bash tests/rtl/run_cal_search.sh $(BUILD)/rtltest
+
+pending:
+	@echo "== signoff/pending =="; cat signoff/pending
+
+test: rtl pytest rtltest
+	signoff help > /dev/null
+	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff-run.log
+	@$(MAKE) --no-print-directory pending
+	tail -n 1 $(BUILD)/signoff-run.log | grep -Eq "^SIGNOFF (PASS|OPEN)"
+
+clean:
+	rm -rf $(BUILD)

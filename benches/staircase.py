@@ -1,0 +1,125 @@
+"""staircase bench: the whole tulsar macro on transistors converting an 8-step staircase.
+
+Every analog block is a transistor subcircuit (spice/tulsar.spice); the controller
+rtl/tulsar_ctrl.sv runs in ngspice through d_cosim (Icarus), joined by bridges with 0.15 ns
+edges and 100 Ohm drivers. The supply ramps from 0 to vdd in 2 us and RST_N is released as
+VDDA crosses 1.08 V, so calibration runs while the bias settles (the controller's 40-cycle
+wait covers it). VIN is driven through 1 kOhm; each level changes two cycles after the
+previous sampling instant and is held through its conversion. Levels: tests/cases.
+
+Prints: code_error_max (LSB), cal_cycles (reset release to CAL_DONE), i_vdda_ua and i_vref_ua
+(averages over seven whole conversions, from the transient). model_diff_max is not printed:
+the real-number model is not built yet.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+from tulsar_meas import figures as fg  # noqa: E402
+from tulsar_meas import run  # noqa: E402
+
+TCLK = 62.5e-9
+T_EDGE0 = 20e-9        # first rising clock edge
+T_RAMP = 2e-6          # supply ramp 0 -> vdd
+WAIT_CAL = 67          # controller: 40 wait + 4 x 3 + 3 x 5 search edges to CAL_DONE
+CONV = 16              # cycles a conversion
+LEVELS = os.path.join(run.ROOT, "tests", "cases", "staircase_levels.txt")
+PARENTS = ("spice/comparator.spice", "spice/cdac.spice", "spice/tulsar.spice")
+
+
+def read_levels():
+    vals = []
+    for ln in open(LEVELS):
+        ln = ln.split("#")[0].strip()
+        if ln:
+            vals.append(float(ln))
+    if len(vals) != 8:
+        raise run.BenchError(f"{LEVELS}: expected 8 levels, got {len(vals)}")
+    return vals
+
+
+def body():
+    d = run.run_dir()
+    vdd = float(run.env("SIGNOFF_VDD"))
+    vref = float(run.env("SIGNOFF_VREF"))
+    run.write_spiceinit(d)
+    vvp = run.build_vvp(d, ["rtl/tulsar_ctrl.sv"], "tulsar_ctrl")
+    levels = [x * vref / 1024 for x in read_levels()]
+    n = len(levels)
+
+    tcross = T_RAMP * 1.08 / vdd
+    # first clock edge after the release, then the edge where the first conversion samples
+    k0 = int((tcross - T_EDGE0) // TCLK) + 1
+    t_samp0 = T_EDGE0 + (k0 + WAIT_CAL) * TCLK
+    tstop = t_samp0 + n * CONV * TCLK + 2 * TCLK
+    pwl = [(0.0, levels[0])]
+    for i in range(1, n):
+        t = t_samp0 + (i - 1) * CONV * TCLK + 2 * TCLK
+        pwl += [(t, levels[i - 1]), (t + 5e-9, levels[i])]
+    pwl_txt = " ".join(f"{t:.4e} {v:.6f}" for t, v in pwl)
+
+    hv = 0.5 * vdd
+    tbits = [f"t{i}" for i in range(6, -1, -1)]
+    dbits = [f"d{i}" for i in range(9, -1, -1)]
+    obits = [f"o{i}" for i in range(9, -1, -1)]
+    drv = ["trk"] + dbits + tbits + ["hs"]
+    lines = [f"* tulsar staircase at {run.env('SIGNOFF_CORNER')} (deck written by benches/staircase.py)",
+             run.header_lines().rstrip("\n"), run.netlist_lines().rstrip("\n")]
+    lines += [f".include {os.path.join(run.ROOT, p)}" for p in PARENTS]
+    lines += [
+        f"* bench supply 0 -> {vdd} V in 2 us through 0.5 Ohm; reference 1 Ohm; VIN through 1 kOhm",
+        f"vvdda vdda_s 0 pwl(0 0 {T_RAMP:.4e} {vdd})",
+        "rvdda vdda_s vdda 0.5",
+        f"vvref vref_s 0 {vref}",
+        "rvref vref_s vref 1",
+        f"vvin vin_s 0 pwl({pwl_txt})",
+        "rvin vin_s vin 1k",
+        f"vclk clk_s 0 pulse(0 {vdd} {T_EDGE0 - 0.1e-9:.4e} 0.2n 0.2n {TCLK / 2 - 0.2e-9:.4e} {TCLK:.4e})",
+        "rclk clk_s clk 50",
+        f"vrst rst_n 0 pwl(0 0 {tcross:.4e} 0 {tcross + 0.2e-9:.4e} {vdd})",
+        f"aadc [clk rst_n dcmp] [dclk drst ddcmp] adcb",
+        f".model adcb adc_bridge(in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f})",
+        "actl [dclk drst ddcmp] [" + " ".join("q" + x for x in drv) + " "
+        + " ".join("q" + x for x in obits) + " qdrdy qcal] ctrl",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        "adrv [" + " ".join("q" + x for x in drv) + "] [" + " ".join("b" + x for x in drv) + "] dacb",
+        "aout [" + " ".join("q" + x for x in obits) + " qdrdy qcal] [" + " ".join(obits) + " drdy cal] dacb",
+        f".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=0.15n t_fall=0.15n)",
+    ]
+    lines += [f"r{x} b{x} {x} 100" for x in drv]
+    lines += [f"rl{x} {x} 0 1meg" for x in obits + ["drdy", "cal"]]
+    lines += ["xdut vdda 0 vref vin clk " + " ".join(drv) + " dcmp tulsar"]
+    meas = ["treset", "tcal"] + [f"ts{k}" for k in range(1, n + 1)] + [f"td{k}" for k in range(1, n + 1)]
+    meas += [f"b{k}_{j}" for k in range(1, n + 1) for j in range(10)] + ["idd", "iref"]
+    ctl = [".control", f"tran 0.1n {tstop:.4e} 0 0.5n",
+           f"meas tran treset when v(rst_n)={hv} rise=1",
+           f"meas tran tcal when v(cal)={hv} rise=1"]
+    for k in range(1, n + 1):
+        ctl += [f"meas tran ts{k} when v(btrk)={hv} fall={k}",
+                f"meas tran td{k} when v(drdy)={hv} rise={k}",
+                f"let tq = td{k} + 20n"]
+        ctl += [f"meas tran b{k}_{j} find v(o{9 - j}) at=$&tq" for j in range(10)]
+    ctl += [f"meas tran idd avg i(vvdda) from=$&ts1 to=$&ts{n}",
+            f"meas tran iref avg i(vvref) from=$&ts1 to=$&ts{n}",
+            ".endc", ".end"]
+    log = run.ngspice(d, "\n".join(lines + ctl) + "\n", "staircase")
+    v = fg.parse_meas(log, meas)
+
+    samples = [v[f"ts{k}"] for k in range(1, n + 1)]
+    strobes = [v[f"td{k}"] for k in range(1, n + 1)]
+    pairs = fg.pair_conversions(samples, strobes)
+    vins = [fg.pwl_value(pwl, s) for s, _ in pairs]
+    codes = [fg.bits_to_code([v[f"b{k}_{j}"] for j in range(10)], vdd) for k in range(1, n + 1)]
+    errs = fg.code_errors(vins, codes, vref)
+    for vi, c, e in zip(vins, codes, errs):
+        print(f"# level {vi * 1024 / vref:8.2f} LSB: code {c:4d}, error {e:+d}")
+    print(f"code_error_max = {max(abs(e) for e in errs)}")
+    print(f"cal_cycles = {fg.cycles(v['treset'], v['tcal'], TCLK):.2f}")
+    span = (n - 1) * CONV
+    print(f"# current averages over {span} cycles, from the first to the last sampling instant")
+    print(f"i_vdda_ua = {-v['idd'] * 1e6:.2f}")
+    print(f"i_vref_ua = {-v['iref'] * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    run.main(body)

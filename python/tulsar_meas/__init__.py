@@ -1,0 +1,1 @@
+"""tulsar measurements: figures computed from ngspice results (product code, with tests)."""

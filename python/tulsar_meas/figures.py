@@ -1,0 +1,171 @@
+"""Figures of the tulsar benches, computed from values that ngspice measured.
+
+Each function refuses input it cannot judge (missing, not a number, out of range) by raising
+MeasurementError, so that a bench that cannot measure fails instead of printing a figure.
+"""
+import math
+import re
+
+BITS = 10
+CODES = 1 << BITS
+
+
+class MeasurementError(Exception):
+    """A figure cannot be computed from what the simulation gave."""
+
+
+def _finite(x, what):
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{what}: not a number: {x!r}")
+    if not math.isfinite(v):
+        raise MeasurementError(f"{what}: not finite: {x!r}")
+    return v
+
+
+_MEAS_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def parse_meas(text, names):
+    """Values of the named ngspice measures in a log: {name: float}.
+
+    ngspice prints a measure as 'name = value' (lower case). Every name must appear, with a
+    number; a measure that failed prints no such line, and is an error here.
+    """
+    found = {}
+    for line in text.splitlines():
+        m = _MEAS_LINE.match(line)
+        if m and m.group(1).lower() in names:
+            found[m.group(1).lower()] = m.group(2)
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasurementError("measures missing from the log: " + ", ".join(missing[:8]))
+    return {n: _finite(found[n], n) for n in names}
+
+
+def ideal_code(vin, vref):
+    """Ideal code floor(1024 vin / vref), clipped to 0..1023; transitions at whole LSBs."""
+    vin = _finite(vin, "vin")
+    vref = _finite(vref, "vref")
+    if vref <= 0:
+        raise MeasurementError(f"vref must be positive: {vref}")
+    return min(CODES - 1, max(0, math.floor(CODES * vin / vref)))
+
+
+def bits_to_code(levels, vhigh):
+    """Output code from the voltages of its bits, MSB first, at logic levels 0 and vhigh.
+
+    A bit between 20% and 80% of vhigh is neither 0 nor 1, and is an error.
+    """
+    vhigh = _finite(vhigh, "vhigh")
+    if vhigh <= 0:
+        raise MeasurementError(f"logic high must be positive: {vhigh}")
+    if len(levels) != BITS:
+        raise MeasurementError(f"need {BITS} bits, got {len(levels)}")
+    code = 0
+    for i, v in enumerate(levels):
+        v = _finite(v, f"bit {BITS - 1 - i}")
+        if v <= 0.2 * vhigh:
+            bit = 0
+        elif v >= 0.8 * vhigh:
+            bit = 1
+        else:
+            raise MeasurementError(f"bit {BITS - 1 - i} at {v:.3f} V is not a logic level")
+        code = (code << 1) | bit
+    return code
+
+
+def code_errors(vins, codes, vref):
+    """Code minus ideal code for each conversion (signed, in LSB)."""
+    if not vins or len(vins) != len(codes):
+        raise MeasurementError(f"{len(vins)} inputs against {len(codes)} codes")
+    out = []
+    for v, c in zip(vins, codes):
+        if not isinstance(c, int) or not 0 <= c < CODES:
+            raise MeasurementError(f"not a {BITS}-bit code: {c!r}")
+        out.append(c - ideal_code(v, vref))
+    return out
+
+
+def code_error_max(vins, codes, vref):
+    """Largest |code - floor(1024 vin / vref)| over the conversions, in LSB."""
+    return max(abs(e) for e in code_errors(vins, codes, vref))
+
+
+def pwl_value(points, t):
+    """Value at time t of a piecewise-linear source given as [(t0, v0), (t1, v1), ...]."""
+    t = _finite(t, "time")
+    if not points:
+        raise MeasurementError("empty PWL")
+    if any(b[0] < a[0] for a, b in zip(points, points[1:])):
+        raise MeasurementError("PWL times must not decrease")
+    if t <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def cycles(t_from, t_to, period):
+    """Clock cycles from t_from to t_to; the later time must come second."""
+    t_from = _finite(t_from, "start time")
+    t_to = _finite(t_to, "end time")
+    period = _finite(period, "period")
+    if period <= 0:
+        raise MeasurementError(f"period must be positive: {period}")
+    if t_to < t_from:
+        raise MeasurementError(f"end {t_to} before start {t_from}")
+    return (t_to - t_from) / period
+
+
+def pair_conversions(samples, strobes):
+    """For each result strobe, the latest sampling instant before it.
+
+    samples: times of the sampling edges; strobes: times of the result strobes. A strobe with no
+    sampling instant before it, or two strobes on one sampling instant, is an error.
+    """
+    samples = sorted(_finite(s, "sampling time") for s in samples)
+    used = set()
+    pairs = []
+    for d in strobes:
+        d = _finite(d, "strobe time")
+        before = [s for s in samples if s < d]
+        if not before:
+            raise MeasurementError(f"strobe at {d} has no sampling instant before it")
+        s = before[-1]
+        if s in used:
+            raise MeasurementError(f"two strobes after the sampling instant at {s}")
+        used.add(s)
+        pairs.append((s, d))
+    return pairs
+
+
+def offset_from_code(code, code_mid, step_v):
+    """Input offset by bisection of the input against the comparator, in volts.
+
+    The bench steps the input inn = vcm + (code - code_mid) step_v while inp stays at vcm; the
+    search ends on the last code whose decision was dcmp = 1 (inp above inn + offset). The
+    offset (inp - inn at the threshold) is then -(code - code_mid + 1/2) step_v: half a step
+    from the final code toward the next.
+    """
+    code = _finite(code, "code")
+    code_mid = _finite(code_mid, "mid code")
+    step_v = _finite(step_v, "step")
+    if step_v <= 0:
+        raise MeasurementError(f"input step must be positive: {step_v}")
+    return -(code - code_mid + 0.5) * step_v
+
+
+def trim_reach(off_low, off_high, off_mid):
+    """Smaller correction reachable at either end of the trim: min(|low - mid|, |high - mid|).
+
+    The two ends must lie on opposite sides of the mid-code offset, else the trim is not
+    monotonic over its range and no reach is defined.
+    """
+    lo = _finite(off_low, "offset at code 0") - _finite(off_mid, "offset at mid code")
+    hi = _finite(off_high, "offset at code 127") - _finite(off_mid, "offset at mid code")
+    if lo * hi >= 0:
+        raise MeasurementError(f"trim ends on one side of mid code: {lo:+.6f}, {hi:+.6f} V")
+    return min(abs(lo), abs(hi))

@@ -1,0 +1,88 @@
+"""Running ngspice for the command benches: the sign-off's environment, the controller built
+from source, and one ngspice session in the run's own folder."""
+import os
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class BenchError(Exception):
+    """The bench could not run; the caller exits non-zero."""
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None or v == "":
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return v
+
+
+def run_dir():
+    d = env("SIGNOFF_DIR")
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def header_lines():
+    """The sign-off's model, seed, temperature and parameter lines (a file, or the lines)."""
+    h = env("SIGNOFF_HEADER")
+    if os.path.isfile(h):
+        return f".include {h}\n"
+    return h.rstrip("\n") + "\n"
+
+
+def netlist_lines():
+    n = env("SIGNOFF_NETLIST")
+    if not os.path.isfile(n):
+        raise BenchError(f"SIGNOFF_NETLIST is not a file: {n}")
+    return f".include {n}\n"
+
+
+def write_spiceinit(d):
+    """ngspice start-up file of the run: one thread, and the kit's compiled device models."""
+    osdi_dir = os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set noinit"]
+    for o in OSDI:
+        p = os.path.join(osdi_dir, o)
+        if not os.path.isfile(p):
+            raise BenchError(f"compiled model missing: {p}")
+        lines.append(f"osdi {p}")
+    with open(os.path.join(d, ".spiceinit"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def build_vvp(d, sources, top, out="ctrl.vvp"):
+    """Compile SystemVerilog sources (project-relative) with Icarus into the run folder."""
+    vvp = os.path.join(d, out)
+    cmd = ["iverilog", "-g2012", "-s", top, "-o", vvp] + [os.path.join(ROOT, s) for s in sources]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError("iverilog failed:\n" + r.stdout + r.stderr)
+    return vvp
+
+
+def ngspice(d, deck_text, name="run"):
+    """Run one ngspice session on a deck in folder d; returns its log text."""
+    deck = os.path.join(d, name + ".cir")
+    log = os.path.join(d, name + ".log")
+    with open(deck, "w") as fh:
+        fh.write(deck_text)
+    with open(log, "w") as lf:
+        r = subprocess.run(["ngspice", "-b", deck], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    bad = [ln for ln in text.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()]
+    if r.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed (exit {r.returncode}) in {log}:\n" + "\n".join(bad[:10]))
+    return text
+
+
+def main(body):
+    """Run a bench body; any failure to measure exits non-zero with the reason."""
+    try:
+        body()
+    except Exception as e:  # noqa: BLE001 - every failure must fail the bench
+        print(f"bench failed: {type(e).__name__}: {e}", file=sys.stderr)
+        sys.exit(1)
