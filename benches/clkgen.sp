@@ -1,0 +1,116 @@
+clkgen: phases, sampling-edge order and supply current
+* Hand-written bench. CLK 16 MHz (0.2 ns edges) and trk (0.15 ns edges) come through 200 Ohm
+* each. trk is high while tracking (375 ns) and falls 1 ns after a CLK rising edge (the
+* controller's register), once per 1 us conversion. Loads stand for the next stages' gates:
+* top_on/top_onb 60 fF (three TGs), in_on/in_onb 100 fF (input TG), dac_en/dac_enb 100 fF
+* (11 bottom-plate drivers), phi_* 20 fF (comparator); clkgen adds its own wire loads.
+Vdd vsup 0 {vdd}
+Rdd vsup vdda 1
+Vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+Rclk clks clk 200
+Vtrk trks 0 pulse({vdd} 0 126n 0.15n 0.15n 624.85n 1u)
+Rtrk trks trk 200
+Xcg vdda 0 clk trk phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
+Cl1 phi_amp 0 20f
+Cl2 phi_ampb 0 20f
+Cl3 phi_lat 0 20f
+Cl4 phi_latb 0 20f
+Cl5 top_on 0 60f
+Cl6 top_onb 0 60f
+Cl7 in_on 0 100f
+Cl8 in_onb 0 100f
+Cl9 dac_en 0 100f
+Cl10 dac_enb 0 100f
+.control
+save v(vdda) v(clk) v(trk) v(phi_amp) v(phi_ampb) v(phi_lat) v(phi_latb) v(top_on) v(top_onb) v(in_on) v(in_onb) v(dac_en) v(dac_enb) i(vdd)
+tran 50p 1.2u
+meas tran vd find v(vdda) at=100n
+let h = vd / 2
+* sampling edge (trk falls at 126 ns)
+meas tran t_top_f when v(top_on)=$&h fall=1
+meas tran t_topb_r when v(top_onb)=$&h rise=1
+meas tran t_in_f when v(in_on)=$&h fall=1
+meas tran t_inb_r when v(in_onb)=$&h rise=1
+meas tran t_dac_r when v(dac_en)=$&h rise=1
+meas tran t_dacb_f when v(dac_enb)=$&h fall=1
+* tracking edge (trk rises at 751 ns)
+meas tran t_dac_f when v(dac_en)=$&h fall=1
+meas tran t_dacb_r when v(dac_enb)=$&h rise=1
+meas tran t_top_r when v(top_on)=$&h rise=1
+meas tran t_in_r when v(in_on)=$&h rise=1
+* phase non-overlap, around the sampling edge and in the conversion (cycles 2 and 3)
+meas tran t_a_f1 when v(phi_amp)=$&h fall=3
+meas tran t_l_r1 when v(phi_lat)=$&h rise=3
+meas tran t_l_f1 when v(phi_lat)=$&h fall=3
+meas tran t_a_r1 when v(phi_amp)=$&h rise=3
+* complements at the same edges (strict: last net of a pair to first net of the next)
+meas tran t_ab_r1 when v(phi_ampb)=$&h rise=3
+meas tran t_lb_f1 when v(phi_latb)=$&h fall=3
+meas tran t_lb_r1 when v(phi_latb)=$&h rise=3
+meas tran t_ab_f1 when v(phi_ampb)=$&h fall=3
+meas tran i_avg avg i(vdd) from=126n to=1126n
+let top_in = 1e9 * (t_in_f - t_top_f)
+let in_dac = 1e9 * (t_dac_r - t_in_f)
+let mmin = top_in
+if in_dac < mmin
+  let mmin = in_dac
+end
+let ov1 = 1e9 * (t_l_r1 - t_a_f1)
+let ov2 = 1e9 * (t_a_r1 - t_l_f1)
+let skew = ov1
+if ov2 < skew
+  let skew = ov2
+end
+let a_off = t_a_f1
+if t_ab_r1 > a_off
+  let a_off = t_ab_r1
+end
+let l_on = t_l_r1
+if t_lb_f1 < l_on
+  let l_on = t_lb_f1
+end
+let l_off = t_l_f1
+if t_lb_r1 > l_off
+  let l_off = t_lb_r1
+end
+let a_on = t_a_r1
+if t_ab_f1 < a_on
+  let a_on = t_ab_f1
+end
+let ov3 = 1e9 * (l_on - a_off)
+let ov4 = 1e9 * (a_on - l_off)
+let t1_off = t_top_f
+if t_topb_r > t1_off
+  let t1_off = t_topb_r
+end
+let t2_on = t_in_f
+if t_inb_r < t2_on
+  let t2_on = t_inb_r
+end
+let t2_off = t_in_f
+if t_inb_r > t2_off
+  let t2_off = t_inb_r
+end
+let t3_on = t_dac_r
+if t_dacb_f < t3_on
+  let t3_on = t_dacb_f
+end
+let st1 = 1e9 * (t2_on - t1_off)
+let st2 = 1e9 * (t3_on - t2_off)
+let topb_inb = 1e9 * (t_inb_r - t_topb_r)
+let inb_dacb = 1e9 * (t_dacb_f - t_inb_r)
+let dac_top = 1e9 * (t_top_r - t_dacb_r)
+let top_in_r = 1e9 * (t_in_r - t_top_r)
+let icg = -1e6 * i_avg
+echo "note: complements: top_onb rise to in_onb rise $&topb_inb ns; in_onb rise to dac_enb fall $&inb_dacb ns"
+echo "note: pair to pair (last net of one pair to first of the next): top to in $&st1 ns; in to dac $&st2 ns"
+echo "note: phase pairs, both nets: amp off to lat on $&ov3 ns; lat off to amp on $&ov4 ns"
+echo "note: tracking edge: dac_enb rise to top_on rise $&dac_top ns; top_on rise to in_on rise $&top_in_r ns"
+echo "note: non-overlap: amp fall to lat rise $&ov1 ns; lat fall to amp rise $&ov2 ns"
+echo "top_in_ns = $&top_in"
+echo "in_dac_ns = $&in_dac"
+echo "margin_min_ns = $&mmin"
+echo "phi_skew_ns = $&skew"
+echo "i_clkgen_ua = $&icg"
+.endc
+.end

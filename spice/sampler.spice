@@ -1,0 +1,76 @@
+* sampler: bottom-plate CMOS transmission-gate sampler of tulsar (IHP SG13G2, sg13_lv devices).
+* Hand-written.
+*
+* Input TG vin -> bus, on while in_on = 1: its Ron plus the bus leg in dac_sw is held flat
+* (max - min <= 0.23 kOhm over VIN 0..1 V, plan budget for tracking distortion). At 1.08 V and
+* -40 C both devices are near threshold at mid-scale, so flatness is bought with width: the
+* TG's mid-scale peak falls as 1/W. The width goes mostly to the PMOS: an sg13_lv NMOS gate
+* tunnels ~4.5 nA/um2 at ff_hot (1.32 V, 85 C) when on, a PMOS ~30x less, and that current
+* flows out through the 1 kOhm source and offsets the sample near VIN = 0. L = 0.3 um sits
+* above minimum, where the halo implant lowers Vth; at equal width L = 0.3 to 0.5 um gave the
+* lowest Ron spread at ss_cold, and 0.3 um the least gate (swept 0.13 to 1 um, scratch runs).
+*
+* Top TGs vtop -> vcm and vdum -> vcm and the short TG vtop -> vdum, on while top_on = 1. The
+* three are identical, so the charge they release at the sampling edge lands alike on vtop and
+* vdum (the dummy array matches vtop's capacitance); the short makes vtop and vdum one node at
+* the edge, so a moving vcm is common mode (design review DR3).
+*
+* Each control input goes through two inverters (polarity kept) so the block loads clkgen with
+* a few fF; the input TG's buffer is the larger and slower one, which only widens the causal
+* order top TGs first, then the input TG.
+*
+* Bodies: NMOS to vssa, PMOS to vdda.
+.subckt sampler vdda vssa vin bus vtop vdum vcm top_on top_onb in_on in_onb
+
+* ---- input TG buffers: in_on -> gin_n (NMOS gate), in_onb -> gin_p (PMOS gate) ----
+* first stage small: a light load for clkgen
+XMi1n in_onx in_on vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+XMi1p in_onx in_on vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+* second stage drives the NMOS gate, ~0.4 pF (100 um x 0.3 um at ~12.6 fF/um2)
+XMi2n gin_n in_onx vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
+XMi2p gin_n in_onx vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
+XMj1n in_onbx in_onb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
+XMj1p in_onbx in_onb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
+* drives the PMOS gate, ~3.8 pF (1000 um x 0.3 um): ~0.5 ns edge
+XMj2n gin_p in_onbx vssa vssa sg13_lv_nmos w=24u l=0.13u ng=12
+XMj2p gin_p in_onbx vdda vdda sg13_lv_pmos w=48u l=0.13u ng=24
+
+* ---- input TG ----
+* NMOS W = 100 um: carries the low end (~35 Ohm at VIN = 0, ss_cold) with 30 um2 of gate
+XMinn vin gin_n bus vssa sg13_lv_nmos w=100u l=0.3u ng=10
+* PMOS W = 1000 um: mid-scale and top; with the NMOS and the MSB bus leg, Ron 20..220 Ohm over
+* VIN 0..1 V at ss_cold (scratch sweep of the series pair). kp ~ kn is met near mid-scale,
+* where both are near threshold and the PMOS's larger |Vth| body effect needs the extra width.
+XMinp vin gin_p bus vdda sg13_lv_pmos w=1000u l=0.3u ng=100
+
+* ---- top switch buffers: top_on -> gt_n, top_onb -> gt_p ----
+XMt1n top_onx top_on vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMt1p top_onx top_on vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+* drives three 16 um NMOS gates (~180 fF)
+XMt2n gt_n top_onx vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
+XMt2p gt_n top_onx vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
+XMu1n top_onbx top_onb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMu1p top_onbx top_onb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+* drives three 32 um PMOS gates (~360 fF)
+XMu2n gt_p top_onbx vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
+XMu2p gt_p top_onbx vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
+
+* ---- top TGs and short switch: W 16/32 um, L = 0.3 um ----
+* Under 1 kOhm at vcm = 0.58 V at ss_cold, so vtop's return to a moving vcm is set mostly by
+* the 1 kOhm source and input TG that the array's current also runs through (DR3 case; 8/16 um
+* gave 1.79 mV there, 16/32 um 1.64 mV, bench runs at tt); the channel charge released at
+* the edge is alike on vtop and vdum, which carry equal capacitance.
+XMtan vtop gt_n vcm vssa sg13_lv_nmos w=16u l=0.3u ng=8
+XMtap vtop gt_p vcm vdda sg13_lv_pmos w=32u l=0.3u ng=16
+XMtbn vdum gt_n vcm vssa sg13_lv_nmos w=16u l=0.3u ng=8
+XMtbp vdum gt_p vcm vdda sg13_lv_pmos w=32u l=0.3u ng=16
+XMtsn vtop gt_n vdum vssa sg13_lv_nmos w=16u l=0.3u ng=8
+XMtsp vtop gt_p vdum vdda sg13_lv_pmos w=32u l=0.3u ng=16
+
+* ---- estimated wire loads ----
+* bus: one run along the 11 bottom-plate switches, ~300 um of Metal2
+XCwbus bus vssa cparasitic c=60f
+* vtop, vdum: from the array edge to the switches and the comparator inputs, ~50 um each
+XCwtop vtop vssa cparasitic c=10f
+XCwdum vdum vssa cparasitic c=10f
+.ends sampler
