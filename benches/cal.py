@@ -27,7 +27,7 @@ VSTEP = 25e-6          # bench input step
 VH = 1.2               # bench DAC bridge level (its own supply, every corner)
 RB = 1e3               # bench DAC: resistor to the offset source
 VCM = 0.58             # input common mode (the macro's vcm)
-CYCLES = 67 + 1 + 4 * (4 + 2 * VBITS) + 6
+CYCLES = 67 + 1 + 4 * (4 + VBITS) + 6
 PARENTS = ("spice/comparator.spice",)
 RESULT = re.compile(r"^cal_result phase=(\d) trim=(\d+) hs=(\d) code=(\d+)\s*$")
 
@@ -87,7 +87,7 @@ def body():
               "xcmp vdda 0 0 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb "
               + " ".join(tbits) + " hs dcmp dcmpb comparator",
               "cdc dcmpb 0 5f",
-              ".control", f"tran 0.1n {T_EDGE0 + CYCLES * TCLK:.4e} 0 0.5n",
+              ".control", "set xtrtol=7", f"tran 0.1n {T_EDGE0 + CYCLES * TCLK:.4e} 0 0.5n",
               f"meas tran tcal when v(cal)={hv} rise=1",
               f"meas tran tdone when v(done)={hv} rise=1",
               ".endc", ".end"]

@@ -5,8 +5,9 @@
 //   phase 0: the trim code the controller found, with its half-step unit on (offset after trim)
 //   phase 1: code 63 with the half-step unit on, the code nearest zero (offset before trim)
 //   phase 2: code 0, phase 3: code 127 (the trim's reach at either end)
-// Each phase lets stage 1 settle for SETTLE_CYCLES, then takes 12 trials of 2 cycles each: a
+// Each phase lets stage 1 settle for SETTLE_CYCLES, then takes 12 trials of one cycle each: a
 // trial bit is kept while dcmp = 1 (inp above inn plus the offset, so inn may rise further).
+// A trial is set at a rising CLK edge and its decision is read at the next one.
 // Results are printed by $display as "cal_result phase=P trim=T hs=H code=C".
 `timescale 1ns/1ps
 module tulsar_cal_bench #(
@@ -74,10 +75,9 @@ module tulsar_cal_bench #(
                 end else begin
                     cnt <= cnt + 4'd1;
                 end
-            end else if (cnt == 4'd0) begin
-                cnt <= 4'd1;                      // the trial settles for one cycle
             end else begin
-                cnt <= 4'd0;                      // decision on the trial, read now
+                // decision on the trial set at the previous edge, read now (one cycle a bit,
+                // as the controller's own search: the input settles while CLK is high)
                 if (mask[0]) begin
                     $display("cal_result phase=%0d trim=%0d hs=%0d code=%0d", phase, trim, hs,
                              dcmp ? sar : (sar & ~mask));

@@ -1,0 +1,92 @@
+* comparator_core: switched-opamp comparator (preamplifier of two stages, dynamic latch, SR latch).
+* Hand-written. After the switched-opamp comparator of Vega de la Cruz, "A Switched Opamp
+* Comparator to Improve the Conversion Rate of Low-Power Low-Voltage Successive Approximation
+* ADCs", chapter 5.3: the output stage of the preamplifier is switched on only while the
+* latch is in reset, and it drives the latch directly (no switches between them).
+*
+* dcmp = 1 when inp > inn. ldp/ldn are stage 1's load nodes: ldp rises with inp - inn.
+* The trim DAC sinks its currents at ldp/ldn (current into ldp lowers ldp, like lowering inp).
+*
+* Stage 1 (static): NMOS pair, L = 2 um (halo-free, lower Vth: tail in saturation at a 0.58 V
+*   input common mode at ss, 1.08 V, -40 C), 32 uA tail from vbn. Load: PMOS diode (10 fingers)
+*   in parallel with a cross-coupled PMOS (7 fingers): positive-loop gain 7/10 = 0.7 at balance,
+*   set by the finger ratio at equal Vsg, so it holds at every corner.
+* Stage 2 (class A, switched): PMOS common-source drivers, gates at ldn/ldp, sources on the
+*   PMOS rail switch (phi_ampb) to vdda. Loads: NMOS diode (sets the output common mode) in
+*   parallel with an NMOS current sink (takes half the driver current, so the diode's gm is
+*   low and the stage gains ~3). The sinks mirror a diode fed from vbp. All NMOS sources
+*   meet at s2s, which the NMOS rail switch (phi_amp) returns to pin vss2: with phi_amp low
+*   the whole stage, its bias branch too, draws nothing. While stage 2 is off its outputs
+*   float and hold the amplified difference on their capacitance for the latch.
+* Latch: NMOS-input StrongARM on s2p/s2n (common mode ~0.6 V), tail on phi_lat (regenerates
+*   while CLK is low), PMOS reset of all four internal nodes while phi_lat is low (CLK high).
+*   The input pair is L = 0.5 um for a lower Vth at ss, -40 C.
+* SR: cross-coupled NAND pair (both latch outputs high in reset: holds), so dcmp keeps its
+*   value through the next rising CLK edge; inverters buffer dcmp/dcmpb.
+* phi_latb is not used inside the core (the PMOS reset devices take phi_lat directly).
+*
+* Currents (tt, from the comparator bench): stage 1 32 uA static; stage 2 ~24 uA while on.
+* Estimated wire loads (kit cparasitic) on ldp/ldn, s2p/s2n and the latch nodes; removed once
+* the core is drawn and extracted.
+.subckt comparator_core vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb ldp ldn dcmp dcmpb
+* ---- stage 1
+XM1 ldn inp tail vssa sg13_lv_nmos w=64u l=1u ng=16    ; 16 x 4u fingers, W/L = 64: weak inversion at every corner, so gm1 ~ Id/(n kT/q) and the trim step tracks kT/q
+XM2 ldp inn tail vssa sg13_lv_nmos w=64u l=1u ng=16    ; twin of XM1
+XMT tail vbn vssa vssa sg13_lv_nmos w=24u l=2u ng=24   ; 24 x the 1u/2u vbn unit (same 1u finger, so it tracks the trim unit current): 24 uA nominal
+XM3 ldp ldp vdda vdda sg13_lv_pmos w=5u l=0.5u ng=10   ; diode load, 10 x 0.5u fingers; L = 0.5u keeps the gate load on ldp small (speed)
+XM4 ldn ldn vdda vdda sg13_lv_pmos w=5u l=0.5u ng=10   ; twin of XM3
+XM5 ldp ldn vdda vdda sg13_lv_pmos w=2.5u l=0.5u ng=5  ; cross-coupled, 5 x 0.5u fingers: loop gain 0.5 (limit 0.8)
+XM6 ldn ldp vdda vdda sg13_lv_pmos w=2.5u l=0.5u ng=5  ; twin of XM5
+* ---- stage 2
+XSP s2t phi_ampb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4  ; PMOS rail switch: ~10 mV drop at 20 uA
+XM7 s2p ldn s2t vdda sg13_lv_pmos w=3u l=0.5u ng=6     ; driver, 6 fingers of the stage-1 diode's finger: 0.6 x the diode current
+XM8 s2n ldp s2t vdda sg13_lv_pmos w=3u l=0.5u ng=6     ; twin of XM7
+XM9 s2p s2p s2s vssa sg13_lv_nmos w=0.5u l=2u          ; diode: sets the output common mode; narrow for a low gm (gain) and a Vgs of ~0.5 V (latch input)
+XM10 s2n s2n s2s vssa sg13_lv_nmos w=0.5u l=2u         ; twin of XM9
+XM11 s2p nb2 s2s vssa sg13_lv_nmos w=2u l=2u ng=2      ; sink: 2 x the XM13 finger = 2 uA, a third of the driver current
+XM12 s2n nb2 s2s vssa sg13_lv_nmos w=2u l=2u ng=2      ; twin of XM11
+XM13 nb2 nb2 s2s vssa sg13_lv_nmos w=3u l=2u ng=3      ; sink bias diode, 3 fingers at 1 uA each
+XM14 nb2 vbp vdda vdda sg13_lv_pmos w=12u l=2u ng=3    ; 3 x the 4u/2u vbp unit: 3 uA into XM13 while stage 2 is on
+XSN s2s phi_amp vss2 vssa sg13_lv_nmos w=4u l=0.13u ng=2   ; NMOS rail switch: returns all of stage 2 through vss2
+* ---- dynamic latch (StrongARM)
+XL1 lt phi_lat vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2    ; tail, on while CLK is low
+XL2 xp s2p lt vssa sg13_lv_nmos w=2u l=0.5u ng=2          ; input, gate at stage 2's output; small gate load on s2p
+XL3 xn s2n lt vssa sg13_lv_nmos w=2u l=0.5u ng=2          ; twin of XL2
+XL4 lp ln xp vssa sg13_lv_nmos w=1u l=0.13u               ; cross-coupled NMOS
+XL5 ln lp xn vssa sg13_lv_nmos w=1u l=0.13u
+XL6 lp ln vdda vdda sg13_lv_pmos w=1u l=0.13u             ; cross-coupled PMOS
+XL7 ln lp vdda vdda sg13_lv_pmos w=1u l=0.13u
+XL8 lp phi_lat vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; reset to vdda while phi_lat is low
+XL9 ln phi_lat vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XL10 xp phi_lat vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XL11 xn phi_lat vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+* ---- latch output inverters: equal, state-independent loads on lp/ln (an SR gate straight on
+*      lp/ln loads them by an amount that depends on the SR's state: a memory of the last decision)
+XI1 lpb lp vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+XI2 lpb lp vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+XI3 lnb ln vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+XI4 lnb ln vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* ---- SR latch (NOR; lpb/lnb are low in reset, so it holds): lpb rises when inp > inn -> q = 1
+XS1 sr1 lnb vdda vdda sg13_lv_pmos w=1.2u l=0.13u         ; q = NOR(lnb, qb)
+XS2 q qb sr1 vdda sg13_lv_pmos w=1.2u l=0.13u
+XS3 q lnb vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+XS4 q qb vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+XS5 sr2 lpb vdda vdda sg13_lv_pmos w=1.2u l=0.13u         ; qb = NOR(lpb, q)
+XS6 qb q sr2 vdda sg13_lv_pmos w=1.2u l=0.13u
+XS7 qb lpb vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+XS8 qb q vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* ---- output buffers: dcmp = NOT qb = q
+XB1 dcmp qb vdda vdda sg13_lv_pmos w=1u l=0.13u
+XB2 dcmp qb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+XB3 dcmpb q vdda vdda sg13_lv_pmos w=1u l=0.13u
+XB4 dcmpb q vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+* ---- estimated wire loads
+XC1 ldp vssa cparasitic c=5f
+XC2 ldn vssa cparasitic c=5f
+XC3 s2p vssa cparasitic c=3f
+XC4 s2n vssa cparasitic c=3f
+XC5 lp vssa cparasitic c=2f
+XC6 ln vssa cparasitic c=2f
+XC7 xp vssa cparasitic c=2f
+XC8 xn vssa cparasitic c=2f
+.ends comparator_core
