@@ -17,9 +17,13 @@ typ:
 corners:
 	signoff sim $(CONFIG) staircase --corner $(CORNERS) --out $(BUILD)/corners
 
-# Start-up calibration with one mismatch draw: offset before and after the trim.
+# Start-up calibration with mismatch at tt: offset before and after the trim. signoff sim draws
+# two samples at least; SEED picks them (SEED=7 gives the draws 70001 and 70002).
 cal:
-	signoff sim $(CONFIG) cal --corner tt --samples 1 --seed $(SEED) --out $(BUILD)/cal-$(SEED)
+	rm -rf $(BUILD)/cal-$(SEED)
+	signoff sim $(CONFIG) cal --corner tt --samples 2 --seed $(SEED) --out $(BUILD)/cal-$(SEED)
+	@for f in $(BUILD)/cal-$(SEED)/spec/cal/*/command.log; do \
+	    echo "== $$(basename $$(dirname $$f))"; grep -E "^(# trim code|offset_)" $$f; done
 
 # The controller built from source: Icarus, and Yosys (read_slang) synthesis to generic cells.
 rtl:

@@ -51,16 +51,10 @@ def body():
     vbits = [f"v{i}" for i in range(VBITS - 1, -1, -1)]
     tbits = [f"t{i}" for i in range(6, -1, -1)]
     hv = 0.5 * vdd
-    lines = [f"* tulsar cal bench at {run.env('SIGNOFF_CORNER')} (deck written by benches/cal.py)",
-             run.header_lines().rstrip("\n"), run.netlist_lines().rstrip("\n")]
-    lines += [f".include {os.path.join(run.ROOT, p)}" for p in PARENTS]
+    lines = run.deck_head(f"* tulsar cal bench at {run.env('SIGNOFF_CORNER')} (deck written by benches/cal.py)",
+                          PARENTS)
+    lines += [f"vvdda vdda 0 {vdd}"] + run.clock_reset_lines(vdd, T_EDGE0, TCLK, T_RST)
     lines += [
-        f"vvdda vdda 0 {vdd}",
-        f"vclk clk_s 0 pulse(0 {vdd} {T_EDGE0 - 0.1e-9:.4e} 0.2n 0.2n {TCLK / 2 - 0.2e-9:.4e} {TCLK:.4e})",
-        "rclk clk_s clk 50",
-        f"vrst rst_n 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + 0.2e-9:.4e} {vdd})",
-        "aadc [clk rst_n dcmp] [dclk drst ddcmp] adcb",
-        f".model adcb adc_bridge(in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f})",
         "actl [dclk drst ddcmp] [" + " ".join("q" + x for x in tbits) + " qhs "
         + " ".join("q" + x for x in vbits) + " qcal qdone] ctrl",
         f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',

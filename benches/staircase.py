@@ -63,9 +63,8 @@ def body():
     dbits = [f"d{i}" for i in range(9, -1, -1)]
     obits = [f"o{i}" for i in range(9, -1, -1)]
     drv = ["trk"] + dbits + tbits + ["hs"]
-    lines = [f"* tulsar staircase at {run.env('SIGNOFF_CORNER')} (deck written by benches/staircase.py)",
-             run.header_lines().rstrip("\n"), run.netlist_lines().rstrip("\n")]
-    lines += [f".include {os.path.join(run.ROOT, p)}" for p in PARENTS]
+    lines = run.deck_head(f"* tulsar staircase at {run.env('SIGNOFF_CORNER')} (deck written by benches/staircase.py)",
+                          PARENTS)
     lines += [
         f"* bench supply 0 -> {vdd} V in 2 us through 0.5 Ohm; reference 1 Ohm; VIN through 1 kOhm",
         f"vvdda vdda_s 0 pwl(0 0 {T_RAMP:.4e} {vdd})",
@@ -74,11 +73,8 @@ def body():
         "rvref vref_s vref 1",
         f"vvin vin_s 0 pwl({pwl_txt})",
         "rvin vin_s vin 1k",
-        f"vclk clk_s 0 pulse(0 {vdd} {T_EDGE0 - 0.1e-9:.4e} 0.2n 0.2n {TCLK / 2 - 0.2e-9:.4e} {TCLK:.4e})",
-        "rclk clk_s clk 50",
-        f"vrst rst_n 0 pwl(0 0 {tcross:.4e} 0 {tcross + 0.2e-9:.4e} {vdd})",
-        f"aadc [clk rst_n dcmp] [dclk drst ddcmp] adcb",
-        f".model adcb adc_bridge(in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f})",
+    ] + run.clock_reset_lines(vdd, T_EDGE0, TCLK, tcross)
+    lines += [
         "actl [dclk drst ddcmp] [" + " ".join("q" + x for x in drv) + " "
         + " ".join("q" + x for x in obits) + " qdrdy qcal] ctrl",
         f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
@@ -91,7 +87,10 @@ def body():
     lines += ["xdut vdda 0 vref vin clk " + " ".join(drv) + " dcmp tulsar"]
     meas = ["treset", "tcal"] + [f"ts{k}" for k in range(1, n + 1)] + [f"td{k}" for k in range(1, n + 1)]
     meas += [f"b{k}_{j}" for k in range(1, n + 1) for j in range(10)] + ["idd", "iref"]
-    ctl = [".control", "set xtrtol=7", f"tran 0.1n {tstop:.4e} 0 0.5n",
+    # xtrtol: the XSPICE bridges' truncation tolerance. ngspice's default with bridges (1) made
+    # this transient too slow for CI; 7 stopped it with "timestep too small" 2.8 ns after reset
+    # release at tt in every variant tried; 5 ran through (design notes).
+    ctl = [".control", "set xtrtol=5", f"tran 0.1n {tstop:.4e} 0 0.5n",
            f"meas tran treset when v(rst_n)={hv} rise=1",
            f"meas tran tcal when v(cal)={hv} rise=1"]
     for k in range(1, n + 1):

@@ -7,25 +7,26 @@
 * dcmp = 1 when inp > inn. ldp/ldn are stage 1's load nodes: ldp rises with inp - inn.
 * The trim DAC sinks its currents at ldp/ldn (current into ldp lowers ldp, like lowering inp).
 *
-* Stage 1 (static): NMOS pair, L = 2 um (halo-free, lower Vth: tail in saturation at a 0.58 V
-*   input common mode at ss, 1.08 V, -40 C), 32 uA tail from vbn. Load: PMOS diode (10 fingers)
-*   in parallel with a cross-coupled PMOS (7 fingers): positive-loop gain 7/10 = 0.7 at balance,
-*   set by the finger ratio at equal Vsg, so it holds at every corner.
+* Stage 1 (static): NMOS pair 64u/1u in weak inversion (gm1 ~ Id/(n kT/q), so the trim step
+*   tracks kT/q), 24 uA tail from vbn. Load: PMOS diode (10 fingers) in parallel with a
+*   cross-coupled PMOS (5 fingers): positive-loop gain 5/10 = 0.5 at balance, set by the finger
+*   ratio at equal Vsg, so it holds at every corner (bench: loop_gain 0.501 at tt and ff_hot).
 * Stage 2 (class A, switched): PMOS common-source drivers, gates at ldn/ldp, sources on the
 *   PMOS rail switch (phi_ampb) to vdda. Loads: NMOS diode (sets the output common mode) in
-*   parallel with an NMOS current sink (takes half the driver current, so the diode's gm is
-*   low and the stage gains ~3). The sinks mirror a diode fed from vbp. All NMOS sources
-*   meet at s2s, which the NMOS rail switch (phi_amp) returns to pin vss2: with phi_amp low
-*   the whole stage, its bias branch too, draws nothing. While stage 2 is off its outputs
-*   float and hold the amplified difference on their capacitance for the latch.
+*   parallel with an NMOS current sink (2 uA of each driver's ~8 uA at tt, so the diode's gm
+*   is lower than it would be alone and the stage gains more). The sinks mirror a diode fed
+*   from vbp. All NMOS sources meet at s2s, which the NMOS rail switch (phi_amp) returns to
+*   pin vss2: with phi_amp low the whole stage, its bias branch too, draws nothing. While
+*   stage 2 is off its outputs float and hold the amplified difference on their capacitance for the latch.
 * Latch: NMOS-input StrongARM on s2p/s2n (common mode ~0.6 V), tail on phi_lat (regenerates
 *   while CLK is low), PMOS reset of all four internal nodes while phi_lat is low (CLK high).
 *   The input pair is L = 0.5 um for a lower Vth at ss, -40 C.
-* SR: cross-coupled NAND pair (both latch outputs high in reset: holds), so dcmp keeps its
-*   value through the next rising CLK edge; inverters buffer dcmp/dcmpb.
+* SR: cross-coupled NOR pair on the buffered latch outputs lpb/lnb (both low in reset: holds),
+*   so dcmp keeps its value through the next rising CLK edge; inverters buffer dcmp/dcmpb.
 * phi_latb is not used inside the core (the PMOS reset devices take phi_lat directly).
 *
-* Currents (tt, from the comparator bench): stage 1 32 uA static; stage 2 ~24 uA while on.
+* Currents (schematic, comparator bench at tt, signoff sim): stage 1 24.5 uA static; stage 2
+* 18.8 uA while on.
 * Estimated wire loads (kit cparasitic) on ldp/ldn, s2p/s2n and the latch nodes; removed once
 * the core is drawn and extracted.
 .subckt comparator_core vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb ldp ldn dcmp dcmpb
@@ -43,7 +44,7 @@ XM7 s2p ldn s2t vdda sg13_lv_pmos w=3u l=0.5u ng=6     ; driver, 6 fingers of th
 XM8 s2n ldp s2t vdda sg13_lv_pmos w=3u l=0.5u ng=6     ; twin of XM7
 XM9 s2p s2p s2s vssa sg13_lv_nmos w=0.5u l=2u          ; diode: sets the output common mode; narrow for a low gm (gain) and a Vgs of ~0.5 V (latch input)
 XM10 s2n s2n s2s vssa sg13_lv_nmos w=0.5u l=2u         ; twin of XM9
-XM11 s2p nb2 s2s vssa sg13_lv_nmos w=2u l=2u ng=2      ; sink: 2 x the XM13 finger = 2 uA, a third of the driver current
+XM11 s2p nb2 s2s vssa sg13_lv_nmos w=2u l=2u ng=2      ; sink: 2 x the XM13 finger = 2 uA, about a quarter of the driver current at tt
 XM12 s2n nb2 s2s vssa sg13_lv_nmos w=2u l=2u ng=2      ; twin of XM11
 XM13 nb2 nb2 s2s vssa sg13_lv_nmos w=3u l=2u ng=3      ; sink bias diode, 3 fingers at 1 uA each
 XM14 nb2 vbp vdda vdda sg13_lv_pmos w=12u l=2u ng=3    ; 3 x the 4u/2u vbp unit: 3 uA into XM13 while stage 2 is on

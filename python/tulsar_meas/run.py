@@ -40,6 +40,27 @@ def netlist_lines():
     return f".include {n}\n"
 
 
+def deck_head(title, parents):
+    """First lines of a command bench's deck: title, the sign-off's header and netlist, and the
+    parent subcircuits (project-relative paths)."""
+    lines = [title, header_lines().rstrip("\n"), netlist_lines().rstrip("\n")]
+    return lines + [f".include {os.path.join(ROOT, p)}" for p in parents]
+
+
+def clock_reset_lines(vdd, t_edge0, tclk, t_rst):
+    """CLK (0.2 ns edges through 50 Ohm, first rising edge at t_edge0), RST_N released at t_rst,
+    and the input bridge that carries clk, rst_n and dcmp to the controller in d_cosim."""
+    return [
+        f"vclk clk_s 0 pulse(0 {vdd} {t_edge0 - 0.1e-9:.4e} 0.2n 0.2n {tclk / 2 - 0.2e-9:.4e} {tclk:.4e})",
+        "rclk clk_s clk 50",
+        f"vrst rst_n 0 pwl(0 0 {t_rst:.4e} 0 {t_rst + 0.2e-9:.4e} {vdd})",
+        "aadc [clk rst_n dcmp] [dclk drst ddcmp] adcb",
+        "* one threshold at half the supply: an adc_bridge with in_low < in_high passes a rising",
+        "* edge as 0 -> X -> 1, and Icarus runs every posedge block twice (0 -> X and X -> 1)",
+        f".model adcb adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f})",
+    ]
+
+
 def write_spiceinit(d):
     """ngspice start-up file of the run: one thread, and the kit's compiled device models."""
     osdi_dir = os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
