@@ -27,7 +27,8 @@ VSTEP = 25e-6          # bench input step
 VH = 1.2               # bench DAC bridge level (its own supply, every corner)
 RB = 1e3               # bench DAC: resistor to the offset source
 VCM = 0.58             # input common mode (the macro's vcm)
-CYCLES = 67 + 1 + 4 * (4 + VBITS) + 6
+SETTLE = 2             # cal_wrap.sv SETTLE_CYCLES
+CYCLES = 67 + 1 + 4 * (SETTLE + VBITS) + 4   # controller search, hand-over, four phases, margin
 PARENTS = ("spice/comparator.spice",)
 RESULT = re.compile(r"^cal_result phase=(\d) trim=(\d+) hs=(\d) code=(\d+)\s*$")
 

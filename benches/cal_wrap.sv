@@ -11,7 +11,7 @@
 // Results are printed by $display as "cal_result phase=P trim=T hs=H code=C".
 `timescale 1ns/1ps
 module tulsar_cal_bench #(
-    parameter int SETTLE_CYCLES = 4,
+    parameter int SETTLE_CYCLES = 2,   // stage 1 settles in tens of ns after a trim change
     parameter int VBITS         = 12
 ) (
     input  logic             clk,

@@ -90,7 +90,7 @@ def body():
     # xtrtol: the XSPICE bridges' truncation tolerance. ngspice's default with bridges (1) made
     # this transient too slow for CI; 7 stopped it with "timestep too small" 2.8 ns after reset
     # release at tt in every variant tried; 5 ran through (design notes).
-    ctl = [".control", "set xtrtol=5", f"tran 0.1n {tstop:.4e} 0 0.5n",
+    ctl = [".control", "set xtrtol=3", f"tran 0.1n {tstop:.4e} 0 0.5n",
            f"meas tran treset when v(rst_n)={hv} rise=1",
            f"meas tran tcal when v(cal)={hv} rise=1"]
     for k in range(1, n + 1):

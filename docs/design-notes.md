@@ -78,7 +78,14 @@ finish within signoff's time-out. Causes: the DAC switch's closed-loop non-overl
 devices a switch, 11 switches), and ngspice's default truncation-error control on the XSPICE
 bridges. Fix: a 24-device switch (cross-coupled NOR pair for leg against drivers, a NAND and a
 NOR for vref against ground) with the same switches (sampler bench at tt unchanged: ron_spread
-0.060 kOhm, settle_err_lsb 0.102), and `set xtrtol=7` before the transient.
+0.060 kOhm, settle_err_lsb 0.102), and a looser truncation tolerance on the bridges (next note).
+
+**"Timestep too small" with a loose bridge tolerance.** With `set xtrtol=7` the staircase
+transient stopped with "timestep too small; cause unrecorded" 2.8 ns after reset release at tt
+(the same instant with the old and the new DAC switch, and with the release moved by 5 ns), and
+with `xtrtol=5` at ss_cold 31 ns after calibration ended. ngspice's own default with XSPICE
+bridges (trtol 1) ran through but too slowly for CI. Fix: `xtrtol=3` in the staircase bench
+(the cal bench, with a fixed supply, runs at 7).
 
 **d_cosim cannot run a second transient.** A bench that reset and ran a second `tran` in one
 ngspice session lost the Verilog state. Fix: one transient a session; the cal bench runs one
@@ -92,4 +99,5 @@ the cal and staircase benches. A small d_cosim test deck showed two executions a
 one after.
 
 **Cal bench too slow for CI.** One cal sample took about 8 minutes at tt (186 cycles, two cycles
-a trial). Fix: one cycle a trial (138 cycles) and `set xtrtol=7`: about 2 to 3 minutes a sample.
+a trial). Fix: one cycle a trial, two settling cycles a phase (128 cycles) and `set xtrtol=7`:
+211 s for two samples run side by side at tt with five other runs on the machine.
