@@ -1,6 +1,7 @@
 """cal bench: start-up trim search of the comparator on transistors, and its offsets.
 
-One ngspice session a sample (one mismatch draw): comparator (core and trim DAC), bias and the
+One ngspice session a sample (one mismatch draw), from a supply ramp (0 to VDDA in 2 us, RST_N
+released as VDDA crosses 1.08 V): comparator (core and trim DAC), bias and the
 transistor clkgen, with the controller rtl/tulsar_ctrl.sv and the bench sequencer
 benches/cal_wrap.sv in d_cosim (Icarus). After reset the controller searches the trim code
 with both inputs at vcm; the sequencer then finds the input offset four times by successive
@@ -21,7 +22,7 @@ from tulsar_meas import run  # noqa: E402
 
 TCLK = 62.5e-9
 T_EDGE0 = 20e-9
-T_RST = 100e-9
+T_RAMP = 2e-6          # supply ramp 0 -> vdd; RST_N released as VDDA crosses 1.08 V
 VBITS = 12
 VSTEP = 25e-6          # bench input step
 VH = 1.2               # bench DAC bridge level (its own supply, every corner)
@@ -54,7 +55,12 @@ def body():
     hv = 0.5 * vdd
     lines = run.deck_head(f"* tulsar cal bench at {run.env('SIGNOFF_CORNER')} (deck written by benches/cal.py)",
                           PARENTS)
-    lines += [f"vvdda vdda 0 {vdd}"] + run.clock_reset_lines(vdd, T_EDGE0, TCLK, T_RST)
+    # the supply ramps from 0 as at power-up and RST_N rises as VDDA crosses 1.08 V, so the
+    # search runs on the bias as it starts (and the operating point is the unpowered one: at
+    # ss_cold with mismatch, ngspice found none with the supply already up; design notes)
+    tcross = T_RAMP * 1.08 / vdd
+    lines += [f"vvdda vdda_s 0 pwl(0 0 {T_RAMP:.4e} {vdd})", "rvdda vdda_s vdda 0.5"]
+    lines += run.clock_reset_lines(vdd, T_EDGE0, TCLK, tcross)
     lines += [
         "actl [dclk drst ddcmp] [" + " ".join("q" + x for x in tbits) + " qhs "
         + " ".join("q" + x for x in vbits) + " qcal qdone] ctrl",
@@ -82,7 +88,7 @@ def body():
               "xcmp vdda 0 0 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb "
               + " ".join(tbits) + " hs dcmp dcmpb comparator",
               "cdc dcmpb 0 5f",
-              ".control", "set xtrtol=7", f"tran 0.1n {T_EDGE0 + CYCLES * TCLK:.4e} 0 0.5n",
+              ".control", f"set xtrtol={run.XTRTOL}", f"tran 0.1n {tcross + CYCLES * TCLK:.4e} 0 0.5n",
               f"meas tran tcal when v(cal)={hv} rise=1",
               f"meas tran tdone when v(done)={hv} rise=1",
               ".endc", ".end"]

@@ -87,10 +87,7 @@ def body():
     lines += ["xdut vdda 0 vref vin clk " + " ".join(drv) + " dcmp tulsar"]
     meas = ["treset", "tcal"] + [f"ts{k}" for k in range(1, n + 1)] + [f"td{k}" for k in range(1, n + 1)]
     meas += [f"b{k}_{j}" for k in range(1, n + 1) for j in range(10)] + ["idd", "iref"]
-    # xtrtol: the XSPICE bridges' truncation tolerance. ngspice's default with bridges (1) made
-    # this transient too slow for CI; 7 stopped it with "timestep too small" 2.8 ns after reset
-    # release at tt in every variant tried; 5 ran through (design notes).
-    ctl = [".control", "set xtrtol=3", f"tran 0.1n {tstop:.4e} 0 0.5n",
+    ctl = [".control", f"set xtrtol={run.XTRTOL}", f"tran 0.1n {tstop:.4e} 0 0.5n",
            f"meas tran treset when v(rst_n)={hv} rise=1",
            f"meas tran tcal when v(cal)={hv} rise=1"]
     for k in range(1, n + 1):

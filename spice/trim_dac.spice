@@ -7,15 +7,17 @@
 *
 * Units: sg13_lv_nmos fingers of 0.3u x 40u (12 um2), in strong inversion (gm/Id ~8, Vov ~0.25 V
 * at tt) for current matching. Each binary group is ONE device of 2^i such fingers. Their
-* gate vbt comes from a local diode of 26 unit fingers carrying 1 uA, so Iu = 38 nA (nominal).
+* gate vbt comes from a local diode of 24 unit fingers carrying 1 uA, so Iu = 42 nA (nominal):
+* reach 2 x 63.5 Iu / gm1 of about 14 mV at ss_cold (limit 13.5; 26 fingers gave 13.1 to 13.3
+* in the cal bench), step about 0.38 mV at ff_hot (plan: 0.4 at most).
 * The 1 uA is copied from vbn (an sg13_lv_nmos 1u/2u sinks 1 uA) through a 1:1 PMOS mirror.
-* Current from vdda: 127.5 Iu (4.9 uA) through the stage-1 load + 2 uA local bias = 7 uA (nominal).
+* Current from vdda: 127.5 Iu (5.3 uA) through the stage-1 load + 2 uA local bias = 7.3 uA (nominal).
 .subckt trim_dac vdda vssa vbn ldp ldn t6 t5 t4 t3 t2 t1 t0 hs
 * ---- local bias: vbn -> 1 uA -> PMOS mirror -> unit diode (vbt)
 XB1 pb vbn vssa vssa sg13_lv_nmos w=1u l=2u               ; the vbn unit: 1 uA
 XB2 pb pb vdda vdda sg13_lv_pmos w=4u l=2u                ; PMOS diode (the vbp unit size)
 XB3 vbt pb vdda vdda sg13_lv_pmos w=4u l=2u               ; 1:1 copy into the unit diode
-XB4 vbt vbt vssa vssa sg13_lv_nmos w=7.8u l=40u ng=26     ; 26 unit fingers: Iu = 1 uA / 26 = 38 nA (step 2 Iu/gm1)
+XB4 vbt vbt vssa vssa sg13_lv_nmos w=7.2u l=40u ng=24     ; 24 unit fingers: Iu = 1 uA / 24 = 42 nA (step 2 Iu/gm1)
 * ---- binary unit groups, one device each (2^i fingers of 0.3u x 40u)
 XU6 u6 vbt vssa vssa sg13_lv_nmos w=19.2u l=40u ng=64     ; 64 Iu
 XU5 u5 vbt vssa vssa sg13_lv_nmos w=9.6u l=40u ng=32      ; 32 Iu

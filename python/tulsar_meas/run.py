@@ -6,6 +6,11 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# The XSPICE bridges' truncation tolerance for the benches with the controller in d_cosim.
+# ngspice's default with bridges (1) made the transients too slow for CI; 7 and 5 stopped with
+# "timestep too small; cause unrecorded" 1 to 3 ns after a CLK edge (staircase at tt and ss_cold,
+# cal at ss_cold with mismatch); 3 ran through (design notes).
+XTRTOL = 3
 
 
 class BenchError(Exception):

@@ -43,10 +43,24 @@ the PMOS, which leaks about 30 times less, carries mid-scale.
 after a large input step, and 2.4 pF x dvcm/dt through the 1 kOhm offset the sample by 0.2 LSB
 (sampler bench, tt). Fix: 43 pF (8 cap_cmim of 60 x 60 um): about 0.1 LSB.
 
-**vtop above its budget (open).** vtop reaches 1.36 V at tt and 1.44 V at ff_hot for about 1 ns
-at the tracking edge, above the plan's [0.1, 1.06] V. Cause: charge injected by the bus leg's
-wide PMOS as it turns on. Not fixed yet; the charge vtop loses in an MSB cycle at ff_hot stays
-small (q_lost_fc 0.099 fC), so codes are not affected at the staircase's levels.
+**vtop above VDDA for about 1 ns at the sampling edge (open).** The sampler bench's vtop_max_v
+reads 1.36 V at tt (1.28 V ss_cold, 1.44 V ff_hot), above the plan's [0.1, 1.06] V. A waveform
+of the tt run (the bench's deck rerun with its nodes written out) shows the cause: once the top
+TGs and then the input TG open, the bus and the bottom plates float; the input TG's PMOS turning
+off lifts them by about 0.34 V, and the bus leg's wide PMOS (400 um at the MSB plate) turning off
+at dac_en lifts them to 1.77 V; vtop follows through the array until the drivers pull the plates
+to vref or ground, about 1 ns later. Settled, vtop stays at 0.145 V (VIN 1.0 V) and 1.039 V
+(VIN 0) at tt, inside the plan's range. The top plate's charge is kept (q_lost_fc 0.099 fC at
+ff_hot is measured after the plates settle; the junction forward bias of 0.1 to 0.2 V lasts
+about 1 ns). Not fixed yet: listed in signoff/pending.
+
+**vcm stepped 10 ns before the edge is not common mode (open).** The DR3 case (0.6 pC drawn
+from vcm 10 ns before the edge) reads dvcm_err_mv 1.64 at tt. The short switch does its part:
+vtop and vdum differ by 0.04 mV at the edge. The error is on the plates: the bus and VIN sit
+1.38 mV below the source at the edge, as the current that the array and the top TGs still carry
+while vcm (and vtop with it) recovers flows through the 1 kOhm source. In operation the array
+draws from vcm as tracking starts, 375 ns before the edge, where vcm's slope is far smaller.
+Not fixed yet (a stiffer vcm is the likely fix): listed in signoff/pending.
 
 **Floating LSB-array top plate in the sampler bench.** vlsb has no DC path by design; at ss_cold
 the bench's operating point failed without one. Fix (bench only): rshunt = 1e13 Ohm, 0.1 pA at
@@ -83,9 +97,10 @@ NOR for vref against ground) with the same switches (sampler bench at tt unchang
 **"Timestep too small" with a loose bridge tolerance.** With `set xtrtol=7` the staircase
 transient stopped with "timestep too small; cause unrecorded" 2.8 ns after reset release at tt
 (the same instant with the old and the new DAC switch, and with the release moved by 5 ns), and
-with `xtrtol=5` at ss_cold 31 ns after calibration ended. ngspice's own default with XSPICE
-bridges (trtol 1) ran through but too slowly for CI. Fix: `xtrtol=3` in the staircase bench
-(the cal bench, with a fixed supply, runs at 7).
+with `xtrtol=5` at ss_cold 31 ns after calibration ended. The cal bench at 7 stopped the same way
+at ss_cold with mismatch (seed 70001), 2 ns after a falling CLK edge. ngspice's own default with
+XSPICE bridges (trtol 1) ran through but too slowly for CI. Fix: `xtrtol=3` in both benches
+(one constant, python/tulsar_meas/run.py).
 
 **d_cosim cannot run a second transient.** A bench that reset and ran a second `tran` in one
 ngspice session lost the Verilog state. Fix: one transient a session; the cal bench runs one
@@ -100,4 +115,19 @@ one after.
 
 **Cal bench too slow for CI.** One cal sample took about 8 minutes at tt (186 cycles, two cycles
 a trial). Fix: one cycle a trial, two settling cycles a phase (128 cycles) and `set xtrtol=7`:
-211 s for two samples run side by side at tt with five other runs on the machine.
+211 s for two samples run side by side at tt with five other runs on the machine (the
+tolerance later went to 3, the supply ramp added 2 us; the times of the CI run are in the
+README).
+
+**Cal bench without an operating point at ss_cold.** With VDDA already at 1.08 V at time 0 and
+mismatch drawn, ngspice found no operating point at ss_cold (gmin and source stepping failed,
+both seeds), though it did at tt and ff_hot. Fix: the cal bench starts from a supply ramp, 0 to
+VDDA in 2 us, and releases RST_N as VDDA crosses 1.08 V, as the staircase bench does; the search
+then also runs on the bias as it starts (second review, case 2).
+
+**Trim reach short at ss_cold.** With the unit current at 1 uA / 26 (38 nA), the cal bench read
+trim_range_mv 13.1 and 13.3 at ss_cold (seeds 70001, 70002; limit 13.5), while ff_hot read 22.3
+to 22.5 (step about 0.35 mV). Cause: the step 2 Iu / gm1 shrinks by x1.7 from ff_hot to ss_cold,
+and the reach had no margin left at the cold end. Fix: the unit diode cut from 26 to 24 fingers
+(Iu = 42 nA, +8 %): trim_range_mv 14.15 and 14.33 at ss_cold with the same seeds; the step at
+ff_hot grows to about 0.38 mV, still under the plan's 0.4 mV.
