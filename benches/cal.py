@@ -88,7 +88,7 @@ def body():
               "xcmp vdda 0 0 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb "
               + " ".join(tbits) + " hs dcmp dcmpb comparator",
               "cdc dcmpb 0 5f",
-              ".control", f"set xtrtol={run.XTRTOL}", f"tran 0.1n {tcross + CYCLES * TCLK:.4e} 0 0.5n",
+              *run.control_head(), f"tran 0.1n {tcross + CYCLES * TCLK:.4e} 0 0.5n",
               f"meas tran tcal when v(cal)={hv} rise=1",
               f"meas tran tdone when v(done)={hv} rise=1",
               ".endc", ".end"]

@@ -87,7 +87,7 @@ def body():
     lines += ["xdut vdda 0 vref vin clk " + " ".join(drv) + " dcmp tulsar"]
     meas = ["treset", "tcal"] + [f"ts{k}" for k in range(1, n + 1)] + [f"td{k}" for k in range(1, n + 1)]
     meas += [f"b{k}_{j}" for k in range(1, n + 1) for j in range(10)] + ["idd", "iref"]
-    ctl = [".control", f"set xtrtol={run.XTRTOL}", f"tran 0.1n {tstop:.4e} 0 0.5n",
+    ctl = [*run.control_head(), f"tran 0.1n {tstop:.4e} 0 0.5n",
            f"meas tran treset when v(rst_n)={hv} rise=1",
            f"meas tran tcal when v(cal)={hv} rise=1"]
     for k in range(1, n + 1):

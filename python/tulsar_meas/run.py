@@ -11,6 +11,24 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # "timestep too small; cause unrecorded" 1 to 3 ns after a CLK edge (staircase at tt and ss_cold,
 # cal at ss_cold with mismatch); 3 ran through (design notes).
 XTRTOL = 3
+# Settings tried in turn, each placed right after '.control', when ngspice stops with
+# "timestep too small" (and only then); gear with the Sparse solver is the configuration's.
+# With gear alone, 5 of 60 cal runs and the staircase at ss_cold stopped so, each while the
+# latch resolved a near-balanced decision 1 to 3 ns after a falling CLK edge. Each setting
+# moves the time points, and with them where such a decision lands: trap ran 3 of the 4 cal
+# decks tried through, gear with a 1e12 Ohm shunt on every node (1 pA at 1 V) 4 of 5, trap with
+# the KLU solver the one that both stopped on (design notes).
+ATTEMPTS = (
+    ("gear", []),
+    ("trap", ["option method=trap"]),
+    ("trap, KLU", ["option method=trap", "option klu"]),
+    ("gear, rshunt 1e12", ["option rshunt=1e12"]),
+)
+
+
+def control_head():
+    """First lines of a d_cosim bench's control section."""
+    return [".control", f"set xtrtol={XTRTOL}"]
 
 
 class BenchError(Exception):
@@ -89,20 +107,43 @@ def build_vvp(d, sources, top, out="ctrl.vvp"):
     return vvp
 
 
-def ngspice(d, deck_text, name="run"):
-    """Run one ngspice session on a deck in folder d; returns its log text."""
-    deck = os.path.join(d, name + ".cir")
-    log = os.path.join(d, name + ".log")
-    with open(deck, "w") as fh:
-        fh.write(deck_text)
-    with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", deck], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    bad = [ln for ln in text.splitlines()
-           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed (exit {r.returncode}) in {log}:\n" + "\n".join(bad[:10]))
-    return text
+def with_control_lines(deck_text, extra):
+    """The deck with lines added right after its '.control' line."""
+    if not extra:
+        return deck_text
+    lines = deck_text.split("\n")
+    if ".control" not in lines:
+        raise BenchError("the deck has no .control line")
+    k = lines.index(".control") + 1
+    return "\n".join(lines[:k] + list(extra) + lines[k:])
+
+
+def ngspice(d, deck_text, name="run", attempts=ATTEMPTS):
+    """Run the deck in folder d with ngspice; returns the log text of the run that went through.
+    A stop with "timestep too small" runs it again with the next setting of attempts (its deck
+    and log named NAME_tryK); any other failure, or the last setting's, raises BenchError. A
+    retry is printed as a '#' line naming what stopped before."""
+    stops = []
+    for k, (label, extra) in enumerate(attempts, 1):
+        stem = name if k == 1 else f"{name}_try{k}"
+        deck = os.path.join(d, stem + ".cir")
+        log = os.path.join(d, stem + ".log")
+        with open(deck, "w") as fh:
+            fh.write(with_control_lines(deck_text, extra))
+        with open(log, "w") as lf:
+            r = subprocess.run(["ngspice", "-b", deck], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
+        text = open(log).read()
+        lines = text.replace("\r", "\n").splitlines()
+        small = [ln.strip() for ln in lines if "timestep too small" in ln.lower()]
+        bad = [ln for ln in lines if ln.lower().startswith(("error", "fatal"))] + small
+        if r.returncode == 0 and not bad:
+            if stops:
+                print(f"# ngspice ran through with {label} (attempt {k}); before: " + "; ".join(stops))
+            return text
+        if not small or k == len(attempts):
+            raise BenchError(f"ngspice failed (exit {r.returncode}) in {log}:\n" + "\n".join(bad[:10]))
+        stops.append(f"{label} stopped: {small[0]}")
+    raise BenchError("no ngspice attempt was given")
 
 
 def main(body):

@@ -44,7 +44,8 @@ with mismatch; `signoff sim` draws at least two samples, so it runs the two draw
 
 The project needs `signoff`, its sign-off tool, on PATH, with ngspice 45 (d_cosim), Icarus
 Verilog 13, Yosys with read_slang, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs
-what it can and runs `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+make and python3 from Debian's packages, checks that ngspice, iverilog, vvp, yosys and signoff
+are on PATH and that $PDK_ROOT holds the kit (a missing one fails), and runs `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that everything that fails stands in signoff/pending, which CI
 prints.
 

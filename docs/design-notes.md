@@ -131,3 +131,26 @@ to 22.5 (step about 0.35 mV). Cause: the step 2 Iu / gm1 shrinks by x1.7 from ff
 and the reach had no margin left at the cold end. Fix: the unit diode cut from 26 to 24 fingers
 (Iu = 42 nA, +8 %): trim_range_mv 14.15 and 14.33 at ss_cold with the same seeds; the step at
 ff_hot grows to about 0.38 mV, still under the plan's 0.4 mV.
+
+**"Timestep too small" while the latch resolves (worked around in the benches, cause open).**
+Even at `xtrtol=3`, a full sign-off run in the project's folder (not CI) lost 5 of its 60 cal
+runs (tt seed 13, ss_cold seeds 3, 11, 15, 16) and the staircase at ss_cold to "timestep too
+small; cause unrecorded", each 1 to 3 ns after a falling CLK edge. A waveform of the tt cal case
+shows the latch resolving a near-balanced decision (lp and ln 2 mV apart 0.8 ns into
+regeneration; the offset at that trim code is 0.15 mV) while dcmp and the bridges were still.
+Tried on that deck (gear, to 2.3 us): 100 iterations a time point (itl4) and gmin 1e-10 stopped
+at the same instant; trap, a 1e12 Ohm shunt on every node (rshunt), or a looser abstol and vntol
+ran it through. Over the five cal decks, trap ran 3 of the 4 tried through, rshunt 4 of
+5; seed 15 at ss_cold stopped with gear, trap and rshunt alike (at 9.43, 4.62 and 5.68 us) and
+ran through with trap and the KLU solver, or trap and pivrel 1e-2; gear with KLU stopped at
+5.74 us, and a hysteresis band or minbreak 1 ps did not help. The staircase at tt with trap
+stopped the same way at 4.05 us; with rshunt all three staircase corners ran through. Each
+setting moves the time points and so where the next near-balanced decision lands; none removed
+the stop. Fix in the benches: run with gear as configured, and only on a "timestep too small"
+stop run the same deck again with trap, then trap and KLU, then gear and rshunt 1e12
+(python/tulsar_meas/run.py, with tests); a retry is printed in the run's log. Where they ran
+through, the settings gave the same offset codes to within one 25 uV bench step (tt seed 13:
+phases 1 to 3 equal with gear and trap, the search's own code 64 against 63 at an offset
+between the two; ss_cold seed 15: trap and KLU against gear, 2581 against 2582 at code 0).
+The circuit's own cause (a node that only off devices hold while stage 2 is switched off is
+the suspect) is not found yet.
