@@ -98,7 +98,9 @@ def body():
     ctl += [f"meas tran idd avg i(vvdda) from=$&ts1 to=$&ts{n}",
             f"meas tran iref avg i(vvref) from=$&ts1 to=$&ts{n}",
             ".endc", ".end"]
-    log = run.ngspice(d, "\n".join(lines + ctl) + "\n", "staircase")
+    # gear with the node shunts first: with plain gear this deck stops at ss_cold every time
+    # (12.1 us, "timestep too small"), which cost a whole corner's run before the retry
+    log = run.ngspice(d, "\n".join(lines + ctl) + "\n", "staircase", attempts=run.SHUNT_FIRST)
     v = fg.parse_meas(log, meas)
 
     samples = [v[f"ts{k}"] for k in range(1, n + 1)]

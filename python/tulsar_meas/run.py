@@ -1,6 +1,7 @@
 """Running ngspice for the command benches: the sign-off's environment, the controller built
 from source, and one ngspice session in the run's own folder."""
 import os
+import re
 import subprocess
 import sys
 
@@ -24,6 +25,8 @@ ATTEMPTS = (
     ("trap, KLU", ["option method=trap", "option klu"]),
     ("gear, rshunt 1e12", ["option rshunt=1e12"]),
 )
+# The same settings with the shunts first, for the staircase bench (design notes).
+SHUNT_FIRST = ATTEMPTS[3:] + ATTEMPTS[:3]
 
 
 def control_head():
@@ -142,7 +145,10 @@ def ngspice(d, deck_text, name="run", attempts=ATTEMPTS):
             return text
         if not small or k == len(attempts):
             raise BenchError(f"ngspice failed (exit {r.returncode}) in {log}:\n" + "\n".join(bad[:10]))
-        stops.append(f"{label} stopped: {small[0]}")
+        # in the bench's own words: ngspice's message stays in that attempt's log
+        at = re.search(r"time = ([0-9.eE+-]+)", small[0])
+        stops.append(f"{label} stopped at t = {at.group(1) if at else '?'} s, its step below "
+                     f"ngspice's least ({stem}.log)")
     raise BenchError("no ngspice attempt was given")
 
 
