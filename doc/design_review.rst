@@ -21,8 +21,9 @@ If the search started at reset release, its MSB decision would come about three 
 the supply crossed 1.08 V, while the bias (allowed 2 us) may still be low; a wrong MSB leaves up
 to half the reach uncorrected until the next reset. Held for the plan; **fixed**: the controller
 waits 40 cycles (2.5 us) after RST_N rises before the first trial, so calibration ends 67 cycles
-after release (limit 128). The staircase bench ramps VDDA from 0 in 2 us and releases RST_N as
-VDDA crosses 1.08 V, so calibration runs on the bias as it starts.
+after release (limit 128). The staircase and cal benches ramp VDDA from 0 in 2 us and release
+RST_N as VDDA crosses 1.08 V, so calibration runs on the bias as it starts; calibration_time
+and offset_after_trim are judged on those runs.
 
 R2-3. The gated SNDR leaves out the sampler's tracking distortion
 ------------------------------------------------------------------

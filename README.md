@@ -31,7 +31,43 @@ controller (rtl/tulsar_ctrl.sv) -> d9..d0, t6..t0, hs, trk;  DOUT, DRDY, CAL_DON
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 0c54fab
+(2026-12-25; `make test` took 2396 s on 8 cores), `signoff run` on the schematic of every block
+(nothing is drawn yet, so no figure is from an extracted layout, and the real-number model is
+not built, so none is from the model). The verdict was SIGNOFF OPEN: every row that failed stands
+in signoff/pending. "Worst" is the worst value over the corners tt, ss_cold and ff_hot (and
+over the 20 mismatch draws a corner for the cal rows).
+
+| row | limit | worst figure | where | view | status |
+|---|---|---|---|---|---|
+| comparator_sign | 0 decisions at most | 0 | every corner | schematic | met |
+| comparator_valid | 62.5 ns at most | 35.0 ns | ss_cold | schematic | met |
+| comparator_powered | 62.5 ns at most | 33.35 ns | ff_hot | schematic | met |
+| staircase_typ | 1 LSB at most | 0 LSB | tt | schematic | met |
+| staircase_corners | 1 LSB at most | 1 LSB | ff_hot (0 at tt and ss_cold) | schematic | met |
+| calibration_time | 128 cycles at most | 66.55 cycles | tt | schematic | met |
+| supply_current | 200 uA at most | 54.86 uA | tt | schematic | met |
+| reference_current | printed | 13.41 uA | tt | schematic | printed |
+| offset_after_trim | -0.6 to 0.6 mV | -0.5875 mV | ss_cold, sample 5 | schematic | met (60 draws: -0.5875 to 0.4375) |
+| offset_sigma (stretch) | 3 mV at most | 1.186 mV | ss_cold | schematic | met |
+| trim_range (stretch) | 13.5 mV at least | 12.4 mV | ss_cold, sample 20 | schematic | missed, pending (3 of 60 draws) |
+| goal trim_range / offset_sigma | 4.5 at least | 10.455 | | schematic | met |
+| bias_startup | 5 % at most | 0.0041 % | ff_hot | schematic | met |
+| model_agreement, model_dnl, model_inl, model_sndr | | | | | not built yet (pending) |
+| logic_bench, logic_reset | | | | | not built yet (pending) |
+| flow_violations, flow_slack | | | | | not built yet (pending) |
+| startup_released (project, DR9) | 1 % at most | 6.7e-5 % | ff_hot | schematic | met |
+| sampling_order_margin (project, DR4) | 0.3 ns at least | 0.520 ns | ff_hot | schematic | met |
+| bias_running (project) | 0.3 uA at least | 0.721 uA | ss_cold | schematic | met |
+| sampler_ron_flatness (project, DR1) | 0.23 kOhm at most | 0.202 kOhm | ss_cold | schematic | met |
+| vtop_floor (project, DR2) | 0.1 V at least | 0.1445 V | ff_hot | schematic | met |
+| vtop_ceiling (project, DR2) | 1.06 V at most | 1.431 V | ff_hot | schematic | missed, pending (a 1 ns spike at the sampling edge) |
+| vtop_charge_kept (project, DR2) | 0.6 fC at most | 0.127 fC | tt | schematic | met |
+
+The planted fault (stage 2's NMOS rail switch held on) was caught in the same run:
+comparator_powered read 1262.55 ns at every corner. The design-review runs are listed one a
+finding in docs/review.md, and what is not met yet, with its figure and reason, in
+signoff/pending.
 
 ## Use
 

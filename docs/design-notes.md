@@ -44,7 +44,7 @@ after a large input step, and 2.4 pF x dvcm/dt through the 1 kOhm offset the sam
 (sampler bench, tt). Fix: 43 pF (8 cap_cmim of 60 x 60 um): about 0.1 LSB.
 
 **vtop above VDDA for about 1 ns at the sampling edge (open).** The sampler bench's vtop_max_v
-reads 1.36 V at tt (1.28 V ss_cold, 1.44 V ff_hot), above the plan's [0.1, 1.06] V. A waveform
+reads 1.357 V at tt (1.281 V ss_cold, 1.431 V ff_hot), above the plan's [0.1, 1.06] V. A waveform
 of the tt run (the bench's deck rerun with its nodes written out) shows the cause: once the top
 TGs and then the input TG open, the bus and the bottom plates float; the input TG's PMOS turning
 off lifts them by about 0.34 V, and the bus leg's wide PMOS (400 um at the MSB plate) turning off
@@ -158,3 +158,19 @@ phases 1 to 3 equal with gear and trap, the search's own code 64 against 63 at a
 between the two; ss_cold seed 15: trap and KLU against gear, 2581 against 2582 at code 0).
 The circuit's own cause (a node that only off devices hold while stage 2 is switched off is
 the suspect) is not found yet.
+
+**Trim reach still short at ss_cold over 20 draws (open).** With Iu = 42 nA, the CI run of
+0c54fab (clean clone, 20 mismatch draws a corner) read trim_range_mv 12.4 to 15.9 at ss_cold
+(three draws under 13.5: 12.4, 13.05, 13.125), 17.7 to 20.7 at tt and 22.6 to 25.3 at ff_hot.
+The two draws of the first fix were not enough to see the spread. Raising Iu again would take
+the step at ff_hot (25.3 mV / 63.5 = 0.40 mV) past the plan's 0.4 mV; the reach has to vary less
+from corner to corner instead (a unit current that tracks gm1 over temperature). Listed in
+signoff/pending; trim_range is a stretch row, and the goal trim_range / offset_sigma reads
+10.5 (at least 4.5).
+
+**Trim search residual at ss_cold (met, little margin).** offset_after_mv spans -0.26 to 0.24 at
+tt and -0.16 to 0.14 at ff_hot, but -0.59 to 0.44 at ss_cold (same CI run), where the step is
+about 0.22 mV. In the worst draw (ss_cold sample 5: offset +2.61 mV at code 63, -11.34 at code
+0, +17.39 at code 127) a straight line through the three puts zero near code 51, but the
+search kept 47. Cause not found yet (candidates: a decision taken before stage 1 settled at
+ss_cold, or the comparator's memory of the previous decision at inputs under 1 mV).
