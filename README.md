@@ -32,7 +32,8 @@ controller (rtl/tulsar_ctrl.sv) -> d9..d0, t6..t0, hs, trk;  DOUT, DRDY, CAL_DON
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit 0c54fab
-(2026-12-25; `make test` took 2396 s on 8 cores), `signoff run` on the schematic of every block
+(2026-12-25; `make test` took 2396 s on 8 cores; the run of 4945ce4, which changed only the
+docs and this list's reasons, gave every figure again unchanged in 2298 s), `signoff run` on the schematic of every block
 (nothing is drawn yet, so no figure is from an extracted layout, and the real-number model is
 not built, so none is from the model). The verdict was SIGNOFF OPEN: every row that failed stands
 in signoff/pending. "Worst" is the worst value over the corners tt, ss_cold and ff_hot (and
@@ -92,7 +93,7 @@ prints.
 | spice/ | one hand-written subcircuit a leaf block (bias, clkgen, vcm, sampler, dac_sw, cdac_array, comparator_core, trim_dac) and the parents comparator, cdac and tulsar; cdac_array.spice is typed out by gen_cdac_array.py |
 | rtl/ | the controller: sequencer and one SAR register for conversion and trim search |
 | benches/ | ngspice decks (comparator, startup, sampler, clkgen) and command benches (staircase, cal) |
-| python/ | the benches' measurements (code error, offsets, trim reach) and their tests |
+| python/ | the benches' measurements (code error, offsets, trim reach), their ngspice runner (a rerun with other integration settings on a "step too small" stop only) and their tests |
 | tests/ | staircase levels (cases), the offset-search test in Icarus (rtl), planted faults (faults) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/, docs/ | second review of the plan, design notes, the design-review findings and their runs |

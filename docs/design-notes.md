@@ -174,3 +174,11 @@ about 0.22 mV. In the worst draw (ss_cold sample 5: offset +2.61 mV at code 63, 
 0, +17.39 at code 127) a straight line through the three puts zero near code 51, but the
 search kept 47. Cause not found yet (candidates: a decision taken before stage 1 settled at
 ss_cold, or the comparator's memory of the previous decision at inputs under 1 mV).
+
+**Codes low at ff_hot (met, no margin).** In the same CI run the staircase at ff_hot gave the
+code one below floor(1024 vin / vref) at 6 of its 8 levels (3.3, 32.3, 255.6, 512.3, 767.5,
+1020.4) and the right code at 31.7 and 511.7: as a pure offset, the converter reads 0.6 to 0.7
+LSB low there, while tt and ss_cold read every level right. Candidates, not yet separated: the
+bus switches' gate tunnelling current through the 1 kOhm source (the sampler's settle_err_lsb,
+which includes it, is 0.36 at ff_hot against 0.10 at tt), and vtop's spike at the sampling
+edge. staircase_corners is met at 1 LSB with no margin.

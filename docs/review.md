@@ -13,5 +13,5 @@ from the CI run named in the README's results table: `.ci/run` on a clean clone 
 | DR5 comparator bench and on_ns | comparator bench, clocked by the transistor clkgen, 10 and more back-to-back decisions; planted fault stage2_switch_on (faults check) | errors 0 at every corner; on_ns 33.25 / 32.90 / 33.35; valid_ns 32.90 / 35.00 / 32.35; with the fault, on_ns 1262.55 (the whole run) at every corner | tt / ss_cold / ff_hot | met; the fault is caught |
 | DR6 trim step, reach and residual | cal bench, 20 mismatch draws at each corner, half-step unit on after the search | offset_after_mv -0.26..0.24 / -0.59..0.44 / -0.16..0.14; trim_range_mv 17.7..20.7 / 12.4..15.9 / 22.6..25.3 (step at ff_hot up to 0.40 mV); offset_sigma 1.16 / 1.19 / 1.17 mV; goal trim_range / offset_sigma 10.5 | tt / ss_cold / ff_hot | offset_after_trim met, with little margin at ss_cold; reach at ss_cold missed on 3 of 20 draws (stretch row), in signoff/pending |
 | DR7 DNL from a coarse ramp | python tests with a known DAC error, on the model's DNL measurement | none | | not run yet: the model and its DNL measurement are not built |
-| DR8 CI time | CI log and run folders of the same run | make test 2396 s; cal 189 to 464 s a draw (60 draws), staircase 1048 to 1110 s a corner, comparator about 105 s, clkgen 40 s, sampler 20 s, startup 2 s a corner, faults 100 s | 8 cores | not met (30 minutes aimed at; plan: cal 60 s a draw, staircase 8 minutes a corner), in signoff/pending |
+| DR8 CI time | CI log and run folders of the same run (and of 4945ce4: 2298 s, the same figures) | make test 2396 s; cal 189 to 464 s a draw (60 draws), staircase 1048 to 1110 s a corner, comparator about 105 s, clkgen 40 s, sampler 20 s, startup 2 s a corner, faults 100 s | 8 cores | not met (30 minutes aimed at; plan: cal 60 s a draw, staircase 8 minutes a corner), in signoff/pending |
 | DR9 start-up at every corner | startup bench, tcross from its own ramp (10 us x 1.08 / vdd), rows bias_startup, startup_released, bias_running | bias_error_pct 0.0002 / 0.0005 / 0.0041; startup_off_pct 8.5e-8 / 4.8e-13 / 6.7e-5; running-state reference 1.118 / 0.721 / 1.594 uA | tt / ss_cold / ff_hot | met |
