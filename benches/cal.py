@@ -81,11 +81,13 @@ def body():
               "* inputs loaded like vtop and vdum", "cinn inn 0 2.4p", "cinp inp 0 2.4p",
               "xbias vdda 0 vbn vbp bias",
               "rtrk vdda trk 100",
-              "xclk vdda 0 clk trk phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen",
+              "rcen vdda cmp_en 100",
+              "xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen",
               "* the sampler's and the DAC's switch gates stand as loads on clkgen's outputs",
               "ctop top_on 0 60f", "ctopb top_onb 0 60f", "cin in_on 0 80f", "cinb in_onb 0 80f",
               "cde dac_en 0 100f", "cdeb dac_enb 0 100f",
-              "xcmp vdda 0 0 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb "
+              "vvref vref_s 0 1.0", "rvref vref_s vref 1",
+              "xcmp vdda 0 0 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb "
               + " ".join(tbits) + " hs dcmp dcmpb comparator",
               "cdc dcmpb 0 5f",
               *run.control_head(), f"tran 0.1n {tcross + CYCLES * TCLK:.4e} 0 0.5n",

@@ -10,7 +10,9 @@ Vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 Rclk clks clk 200
 Vtrk trks 0 pulse({vdd} 0 126n 0.15n 0.15n 624.85n 1u)
 Rtrk trks trk 200
-Xcg vdda 0 clk trk phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
+* every cycle is clocked (cmp_en high)
+Rcen cmp_en vdda 10k
+Xcg vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
 Cl1 phi_amp 0 20f
 Cl2 phi_ampb 0 20f
 Cl3 phi_lat 0 20f

@@ -31,12 +31,16 @@ Rdd vsup vdda 1
 Rss2 vss2 0 10
 Css2 vss2 0 100p
 Xbias vdda 0 vbn vbp bias
+Vref vref_s 0 {vref}
+Rref vref_s vref 10
 
 * ---- clock and phases
 Vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 Rclk clks clk 50
 Rtrk trk vdda 10k
-Xclk vdda 0 clk trk phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
+* every cycle is clocked (cmp_en high)
+Rcen cmp_en vdda 10k
+Xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
 C1 top_on 0 60f
 C2 top_onb 0 60f
 C3 in_on 0 100f
@@ -84,7 +88,7 @@ Rinn vinns inn 200
 XCinn inn 0 cap_cmim w=40u l=40u
 
 * ---- device under test; its outputs drive the controller's input (~5 fF each)
-Xdut vdda 0 vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb t6 t5 t4 t3 t2 t1 t0 hs
+Xdut vdda 0 vss2 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb t6 t5 t4 t3 t2 t1 t0 hs
 + dcmp dcmpb comparator
 C7 dcmp 0 5f
 C8 dcmpb 0 5f

@@ -21,7 +21,7 @@ from tulsar_meas import run  # noqa: E402
 TCLK = 62.5e-9
 T_EDGE0 = 20e-9        # first rising clock edge
 T_RAMP = 2e-6          # supply ramp 0 -> vdd
-WAIT_CAL = 67          # controller: 40 wait + 4 x 3 + 3 x 5 search edges to CAL_DONE
+WAIT_CAL = 69          # controller: 40 wait + 4 x 3 + 3 x 5 search edges to CAL_DONE, 2 to the first sample
 CONV = 16              # cycles a conversion
 LEVELS = os.path.join(run.ROOT, "tests", "cases", "staircase_levels.txt")
 PARENTS = ("spice/comparator.spice", "spice/cdac.spice", "spice/tulsar.spice")
@@ -62,7 +62,7 @@ def body():
     tbits = [f"t{i}" for i in range(6, -1, -1)]
     dbits = [f"d{i}" for i in range(9, -1, -1)]
     obits = [f"o{i}" for i in range(9, -1, -1)]
-    drv = ["trk"] + dbits + tbits + ["hs"]
+    drv = ["trk", "cmp_en"] + dbits + tbits + ["hs"]
     lines = run.deck_head(f"* tulsar staircase at {run.env('SIGNOFF_CORNER')} (deck written by benches/staircase.py)",
                           PARENTS)
     lines += [

@@ -63,7 +63,7 @@ Xi xb xbn vdd vss clkgen_inv
 Xn x xbn y vdd vss clkgen_nor2
 .ends clkgen_open
 
-.subckt clkgen vdda vssa clk trk phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb
+.subckt clkgen vdda vssa clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb
 * ---- input buffers (one small gate of load on each input)
 Xbc1 clk clkb_i vdda vssa clkgen_inv
 Xbc2 clkb_i clk_i vdda vssa clkgen_inv

@@ -12,7 +12,7 @@
 * in the cal bench), step about 0.38 mV at ff_hot (plan: 0.4 at most).
 * The 1 uA is copied from vbn (an sg13_lv_nmos 1u/2u sinks 1 uA) through a 1:1 PMOS mirror.
 * Current from vdda: 127.5 Iu (5.3 uA) through the stage-1 load + 2 uA local bias = 7.3 uA (nominal).
-.subckt trim_dac vdda vssa vbn ldp ldn t6 t5 t4 t3 t2 t1 t0 hs
+.subckt trim_dac vdda vssa vbn vref ldp ldn t6 t5 t4 t3 t2 t1 t0 hs
 * ---- local bias: vbn -> 1 uA -> PMOS mirror -> unit diode (vbt)
 XB1 pb vbn vssa vssa sg13_lv_nmos w=1u l=2u               ; the vbn unit: 1 uA
 XB2 pb pb vdda vdda sg13_lv_pmos w=4u l=2u                ; PMOS diode (the vbp unit size)
