@@ -21,7 +21,7 @@ from tulsar_meas import run  # noqa: E402
 TCLK = 62.5e-9
 T_EDGE0 = 20e-9        # first rising clock edge
 T_RAMP = 2e-6          # supply ramp 0 -> vdd
-WAIT_CAL = 69          # controller: 40 wait + 4 x 3 + 3 x 5 search edges to CAL_DONE, 2 to the first sample
+WAIT_CAL = 68          # controller: 40 wait + 4 x 3 + 3 x 5 search edges to CAL_DONE, 2 more to the first sample
 CONV = 16              # cycles a conversion
 LEVELS = os.path.join(run.ROOT, "tests", "cases", "staircase_levels.txt")
 PARENTS = ("spice/comparator.spice", "spice/cdac.spice", "spice/tulsar.spice")
