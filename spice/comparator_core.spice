@@ -27,8 +27,8 @@
 *
 * Currents (schematic, comparator bench at tt, signoff sim): stage 1 24.5 uA static; stage 2
 * 18.8 uA while on.
-* Estimated wire loads (kit cparasitic) on ldp/ldn, s2p/s2n and the latch nodes; removed once
-* the core is drawn and extracted.
+* Drawn in layout/comparator_core.tcl: its benches simulate the extracted core, so this
+* schematic carries no estimated wire loads.
 .subckt comparator_core vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb ldp ldn dcmp dcmpb
 * ---- stage 1
 XM1 ldn inp tail vssa sg13_lv_nmos w=64u l=1u ng=16    ; 16 x 4u fingers, W/L = 64: weak inversion at every corner, so gm1 ~ Id/(n kT/q) and the trim step tracks kT/q
@@ -81,13 +81,4 @@ XB1 dcmp qb vdda vdda sg13_lv_pmos w=1u l=0.13u
 XB2 dcmp qb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 XB3 dcmpb q vdda vdda sg13_lv_pmos w=1u l=0.13u
 XB4 dcmpb q vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-* ---- estimated wire loads
-XC1 ldp vssa cparasitic c=5f
-XC2 ldn vssa cparasitic c=5f
-XC3 s2p vssa cparasitic c=3f
-XC4 s2n vssa cparasitic c=3f
-XC5 lp vssa cparasitic c=2f
-XC6 ln vssa cparasitic c=2f
-XC7 xp vssa cparasitic c=2f
-XC8 xn vssa cparasitic c=2f
 .ends comparator_core
