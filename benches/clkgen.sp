@@ -4,14 +4,20 @@ clkgen: phases, sampling-edge order and supply current
 * controller's register), once per 1 us conversion. Loads stand for the next stages' gates:
 * top_on/top_onb 60 fF (three TGs), in_on/in_onb 100 fF (input TG), dac_en/dac_enb 100 fF
 * (11 bottom-plate drivers), phi_* 20 fF (comparator); clkgen adds its own wire loads.
+* Figures: the sampling edge's step margins, the phases' non-overlap, clkgen's current, and
+* idle_phase_v: the highest phi_amp or phi_lat in the cycles cmp_en leaves idle (0 to 124 ns
+* and 752 to 1124 ns), with amp_pulses and lat_pulses, the phases counted in the run.
 Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
 Vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 Rclk clks clk 200
 Vtrk trks 0 pulse({vdd} 0 126n 0.15n 0.15n 624.85n 1u)
 Rtrk trks trk 200
-* every cycle is clocked (cmp_en high)
-Rcen cmp_en vdda 10k
+* cmp_en as the controller drives it, one cycle ahead and 1 ns after a rising CLK edge: high
+* through cycles 1..10, so cycles 2..11 (the sampling edge at 125 ns and the nine after it)
+* are clocked and the rest idle, as in a conversion; again from 1063.5 ns
+Vcen cens 0 pwl(0 0 63.5n 0 63.65n {vdd} 688.5n {vdd} 688.65n 0 1063.5n 0 1063.65n {vdd})
+Rcen cens cmp_en 200
 Xcg vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
 Cl1 phi_amp 0 20f
 Cl2 phi_ampb 0 20f
@@ -44,13 +50,28 @@ meas tran t_in_r when v(in_on)=$&h rise=1
 meas tran t_a_f1 when v(phi_amp)=$&h fall=3
 meas tran t_l_r1 when v(phi_lat)=$&h rise=3
 meas tran t_l_f1 when v(phi_lat)=$&h fall=3
-meas tran t_a_r1 when v(phi_amp)=$&h rise=3
+meas tran t_a_r1 when v(phi_amp)=$&h rise=4
 * complements at the same edges (strict: last net of a pair to first net of the next)
 meas tran t_ab_r1 when v(phi_ampb)=$&h rise=3
 meas tran t_lb_f1 when v(phi_latb)=$&h fall=3
 meas tran t_lb_r1 when v(phi_latb)=$&h rise=3
-meas tran t_ab_f1 when v(phi_ampb)=$&h fall=3
+meas tran t_ab_f1 when v(phi_ampb)=$&h fall=4
 meas tran i_avg avg i(vdd) from=126n to=1126n
+* gating: no phase in the idle cycles; ten of each in the clocked ones
+meas tran ia1 max v(phi_amp) from=1n to=124n
+meas tran il1 max v(phi_lat) from=1n to=124n
+meas tran ia2 max v(phi_amp) from=752n to=1124n
+meas tran il2 max v(phi_lat) from=752n to=1124n
+let idle = ia1
+if ia2 > idle
+  let idle = ia2
+end
+if il1 > idle
+  let idle = il1
+end
+if il2 > idle
+  let idle = il2
+end
 let top_in = 1e9 * (t_in_f - t_top_f)
 let in_dac = 1e9 * (t_dac_r - t_in_f)
 let mmin = top_in
@@ -114,5 +135,28 @@ echo "in_dac_ns = $&in_dac"
 echo "margin_min_ns = $&mmin"
 echo "phi_skew_ns = $&skew"
 echo "i_clkgen_ua = $&icg"
+echo "idle_phase_v = $&idle"
+* phases counted on a uniform grid (12 and 11: cycles 2..11, 18, and the high half of 19)
+set h_s = "$&h"
+linearize v(phi_amp) v(phi_lat)
+let h = $h_s
+let k = 1
+let na = 0
+let nl = 0
+while k < length(time)
+  if v(phi_amp)[k] >= h
+    if v(phi_amp)[k - 1] < h
+      let na = na + 1
+    end
+  end
+  if v(phi_lat)[k] >= h
+    if v(phi_lat)[k - 1] < h
+      let nl = nl + 1
+    end
+  end
+  let k = k + 1
+end
+echo "amp_pulses = $&na"
+echo "lat_pulses = $&nl"
 .endc
 .end

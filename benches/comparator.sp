@@ -1,44 +1,44 @@
-comparator: back-to-back decisions at +/-0.5 mV after opposite +/-0.5 V trials
-* Hand-written bench. The comparator (comparator_core + trim_dac, spice/comparator.spice) with
-* the bias block and the transistor clkgen. CLK 16 MHz from a PULSE source (0.2 ns edges)
-* through 50 Ohm; CLK starts high (cycle 0 starts at t = 0, cycle k at 62.5k ns). trk is tied
-* to vdda through 10 kOhm; clkgen's sampling outputs are loaded by small capacitors.
-* Trim at the code nearest zero: 63 with hs = 1 (t6 = 0, t5..t0 = 1), each bit tied through
-* 10 kOhm. inp is held at 0.58 V (vcm) and inn is stepped, both through 200 Ohm into 2.4 pF of
-* cap_cmim (the top-plate node vtop and the dummy node vdum of the DAC).
-* Trials (each applied 12 ns into its cycle, 0.2 ns edges): 20 cycles alternate a large
-* trial (inp - inn = -0.5 V, then +0.5 V, ...) and a small one of the opposite sign
-* (+0.5 mV, then -0.5 mV, ...): 10 small decisions, each after an opposite 0.5 V one.
-* Figures:
-*   errors       small decisions whose sign is wrong, dcmp read at the rising CLK edge that
-*                ends the cycle (the controller samples there); margin_mv beside it: the
-*                smallest stage-2 output difference, signed to the right answer, at the
-*                falling CLK edge of the small-trial cycles (where the latch starts)
-*   valid_ns     cycle start (rising CLK edge) to dcmp or dcmpb, whichever rises, at 90% of
-*                vdda; worst over the small-trial cycles
-*   on_ns        longest unbroken time that the current returned through vss2 (stage 2's
-*                NMOS rail switch, sensed across 10 Ohm with 100 pF beside it: a 1 ns time
-*                constant, so that sub-ns displacement spikes at the clock edges do not break a
-*                run) exceeds 10% of the stage's on-current (its mean over the CLK-high half of
-*                cycle 10, 15..30 ns in)
-*   i_stage1_ua  stage-1 tail current, mean over the run (transient)
-*   loop_gain    gm(cross-coupled PMOS XM5) / gm(diode PMOS XM3) of stage 1's load at the
-*                operating point (inputs equal)
+comparator: back-to-back decisions at +/-0.5 mV after opposite 0.5 V trials, inputs floating
+* ==========================================================================================
+* Bench : comparator (comparator_core + trim_dac, spice/comparator.spice), hand-written deck
+* DUT   : comparator with the bias block and the transistor clkgen, trim at code 63, hs = 1
+* Drives: as the converter does. inn = vtop on a 2.4 pF cap_cmim "array" whose bottom plate
+*         is stepped through 200 Ohm (a DAC switch); inp = vdum on an equal cap_cmim to ground.
+*         Both are sampled at vcm (0.58 V through 1 kOhm) by kit TGs like the sampler's top
+*         switches, opened at the start of cycle 2, and then float for 24 cycles.
+* Prints: errors, margin_mv, valid_ns, on_ns, gain_per_mv, memory_mv, offset_mv, trial_mv,
+*         ion_ua, i_stage1_ua, loop_gain (definitions in the control section)
+* ==========================================================================================
+* Trials (vtop - vcm, set 12 ns into the cycle by the bottom-plate step, 0.2 ns edges;
+* inp - inn is minus that):
+*   cycles 2, 4: quiet (0); cycles 3, 5: +0.5 mV and -0.5 mV of inp - inn after a quiet cycle
+*   (the memory-free gain and offset); cycles 6..25: a large trial (inp - inn = -0.5 V, then
+*   +0.5 V, ...) and a small one of the opposite sign (+0.5 mV, then -0.5 mV, ...): ten small
+*   decisions, each after an opposite 0.5 V one. dcmp = 1 is expected for +0.5 mV.
+* CLK 16 MHz (0.2 ns edges) through 50 Ohm, cycle k starting at 62.5k ns; cmp_en and trk high
+* (every cycle clocked); the sampler's and DAC's switch gates stand as loads on clkgen.
 
-* ---- supply, returns and bias
+* ---------------------------------------------------------------- parameters
+.param tcy=62.5n tset=12n ted=0.2n
+* bottom plate at rest, and the steps that move vtop by 0.5 V and 0.5 mV (the array's
+* coupling ratio to vtop, Cs / (Cs + Cp), is near 0.98; the small trial's real size is
+* measured in the run and printed as trial_mv)
+.param bp0=0.5 dl=0.5 ds=0.5m
+
+* ---------------------------------------------------------------- supplies and bias
 Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
+Vref vref_s 0 {vref}
+Rref vref_s vref 10
+* stage 2's NMOS return, sensed across 10 Ohm with 100 pF beside it (1 ns)
 Rss2 vss2 0 10
 Css2 vss2 0 100p
 Xbias vdda 0 vbn vbp bias
-Vref vref_s 0 {vref}
-Rref vref_s vref 10
 
-* ---- clock and phases
+* ---------------------------------------------------------------- clock and phases
 Vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 Rclk clks clk 50
 Rtrk trk vdda 10k
-* every cycle is clocked (cmp_en high)
 Rcen cmp_en vdda 10k
 Xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
 C1 top_on 0 60f
@@ -48,7 +48,7 @@ C4 in_onb 0 100f
 C5 dac_en 0 100f
 C6 dac_enb 0 100f
 
-* ---- trim: code 63, hs = 1
+* ---------------------------------------------------------------- trim: code 63, hs = 1
 Rt6 t6 0 10k
 Rt5 t5 vdda 10k
 Rt4 t4 vdda 10k
@@ -58,36 +58,37 @@ Rt1 t1 vdda 10k
 Rt0 t0 vdda 10k
 Rhs hs vdda 10k
 
-* ---- inputs: inp = vdum held at vcm, inn = vtop stepped; 200 Ohm into 2.4 pF each
-Vinp vinps 0 0.58
-Rinp vinps inp 200
-XCinp inp 0 cap_cmim w=40u l=40u
-Vinn vinns 0 pwl(
-+ 0n 0.58 12n 0.58 12.2n 1.08
-+ 74.5n 1.08 74.7n 0.5795
-+ 137n 0.5795 137.2n 0.08
-+ 199.5n 0.08 199.7n 0.5805
-+ 262n 0.5805 262.2n 1.08
-+ 324.5n 1.08 324.7n 0.5795
-+ 387n 0.5795 387.2n 0.08
-+ 449.5n 0.08 449.7n 0.5805
-+ 512n 0.5805 512.2n 1.08
-+ 574.5n 1.08 574.7n 0.5795
-+ 637n 0.5795 637.2n 0.08
-+ 699.5n 0.08 699.7n 0.5805
-+ 762n 0.5805 762.2n 1.08
-+ 824.5n 1.08 824.7n 0.5795
-+ 887n 0.5795 887.2n 0.08
-+ 949.5n 0.08 949.7n 0.5805
-+ 1012n 0.5805 1012.2n 1.08
-+ 1074.5n 1.08 1074.7n 0.5795
-+ 1137n 0.5795 1137.2n 0.08
-+ 1199.5n 0.08 1199.7n 0.5805
-+ 1260n 0.5805 )
-Rinn vinns inn 200
-XCinn inn 0 cap_cmim w=40u l=40u
+* ---------------------------------------------------------------- inputs: sampled, then floating
+Vcm vcms 0 0.58
+Rcm vcms vcm 1k
+* sampling switch gates: on until 125 ns (the sampling edge), 0.15 ns edges, through 200 Ohm
+Vsn gsn_s 0 pwl(0 {vdd} 125n {vdd} 125.15n 0)
+Vsp gsp_s 0 pwl(0 0 125n 0 125.15n {vdd})
+Rsn gsn_s gsn 200
+Rsp gsp_s gsp 200
+XMtan inn gsn vcm 0 sg13_lv_nmos w=16u l=0.3u ng=8
+XMtap inn gsp vcm vdda sg13_lv_pmos w=32u l=0.3u ng=16
+XMtbn inp gsn vcm 0 sg13_lv_nmos w=16u l=0.3u ng=8
+XMtbp inp gsp vcm vdda sg13_lv_pmos w=32u l=0.3u ng=16
+* the array on vtop (top plate PLUS on inn) and the dummy on vdum
+XCa inn bp cap_cmim w=40u l=40u
+XCd inp 0 cap_cmim w=40u l=40u
+Vbp bps 0 pwl(
++ 0n {bp0} 199.5n {bp0} 199.7n {bp0-ds} 262n {bp0-ds} 262.2n {bp0} 324.5n {bp0} 324.7n {bp0+ds}
++ 387n {bp0+ds} 387.2n {bp0+dl} 449.5n {bp0+dl} 449.7n {bp0-ds} 512n {bp0-ds}
++ 512.2n {bp0-dl} 574.5n {bp0-dl} 574.7n {bp0+ds} 637n {bp0+ds}
++ 637.2n {bp0+dl} 699.5n {bp0+dl} 699.7n {bp0-ds} 762n {bp0-ds}
++ 762.2n {bp0-dl} 824.5n {bp0-dl} 824.7n {bp0+ds} 887n {bp0+ds}
++ 887.2n {bp0+dl} 949.5n {bp0+dl} 949.7n {bp0-ds} 1012n {bp0-ds}
++ 1012.2n {bp0-dl} 1074.5n {bp0-dl} 1074.7n {bp0+ds} 1137n {bp0+ds}
++ 1137.2n {bp0+dl} 1199.5n {bp0+dl} 1199.7n {bp0-ds} 1262n {bp0-ds}
++ 1262.2n {bp0-dl} 1324.5n {bp0-dl} 1324.7n {bp0+ds} 1387n {bp0+ds}
++ 1387.2n {bp0+dl} 1449.5n {bp0+dl} 1449.7n {bp0-ds} 1512n {bp0-ds}
++ 1512.2n {bp0-dl} 1574.5n {bp0-dl} 1574.7n {bp0+ds} 1637n {bp0+ds} )
+Rbp bps bp 200
 
-* ---- device under test; its outputs drive the controller's input (~5 fF each)
+* ---------------------------------------------------------------- device under test
+* outputs drive the controller's input (~5 fF each)
 Xdut vdda 0 vss2 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb t6 t5 t4 t3 t2 t1 t0 hs
 + dcmp dcmpb comparator
 C7 dcmp 0 5f
@@ -97,41 +98,76 @@ C8 dcmpb 0 5f
 * operating point from converging at ss_cold (design notes)
 .nodeset v(xdut.xcore.q)=0 v(xdut.xcore.qb)={vdd}
 
+* ---------------------------------------------------------------- probes and control
 .control
 * loop gain of stage 1's load at the operating point (inputs equal at t = 0)
 op
 let lg = @n.xdut.xcore.xm5.nsg13_lv_pmos[gm] / @n.xdut.xcore.xm3.nsg13_lv_pmos[gm]
 set lg_s = "$&lg"
-save v(vdda) v(dcmp) v(dcmpb) v(vss2) v(xdut.xcore.s2p) v(xdut.xcore.s2n) @n.xdut.xcore.xmt.nsg13_lv_nmos[ids]
-tran 50p 1262.5n
-meas tran vdd_run avg v(vdda) from=10n to=1250n
-meas tran i_tail avg @n.xdut.xcore.xmt.nsg13_lv_nmos[ids] from=10n to=1250n
-meas tran i_on avg v(vss2) from=640n to=655n
+save v(vdda) v(dcmp) v(dcmpb) v(vss2) v(inp) v(inn) v(xdut.xcore.s2p) v(xdut.xcore.s2n) @n.xdut.xcore.xmt.nsg13_lv_nmos[ids]
+tran 50p 1637.5n
+meas tran vdd_run avg v(vdda) from=10n to=1630n
+meas tran i_tail avg @n.xdut.xcore.xmt.nsg13_lv_nmos[ids] from=10n to=1630n
+meas tran i_on avg v(vss2) from=765n to=780n
 let i_stage1_ua = i_tail * 1e6
 let ion_ua = i_on / 10 * 1e6
-* stage-2 margins at the falling CLK edges of the small-trial cycles (signed to the answer)
+* at the latch's start (falling CLK edge, 31.25 ns into cycle c): stage 2's output difference
+* d(c) and the input inp - inn 1 ns before it (vin(c))
 let s2d = v(xdut.xcore.s2p) - v(xdut.xcore.s2n)
-meas tran m1 find s2d at=93.75n
-meas tran m3 find s2d at=218.75n
-meas tran m5 find s2d at=343.75n
-meas tran m7 find s2d at=468.75n
-meas tran m9 find s2d at=593.75n
-meas tran m11 find s2d at=718.75n
-meas tran m13 find s2d at=843.75n
-meas tran m15 find s2d at=968.75n
-meas tran m17 find s2d at=1093.75n
-meas tran m19 find s2d at=1218.75n
+let vid = v(inp) - v(inn)
+meas tran dq3 find s2d at=218.75n
+meas tran dq5 find s2d at=343.75n
+meas tran vq3 find vid at=217.75n
+meas tran vq5 find vid at=342.75n
+meas tran d7 find s2d at=468.75n
+meas tran d9 find s2d at=593.75n
+meas tran d11 find s2d at=718.75n
+meas tran d13 find s2d at=843.75n
+meas tran d15 find s2d at=968.75n
+meas tran d17 find s2d at=1093.75n
+meas tran d19 find s2d at=1218.75n
+meas tran d21 find s2d at=1343.75n
+meas tran d23 find s2d at=1468.75n
+meas tran d25 find s2d at=1593.75n
+* gain_per_mv: stage 2's output difference at the latch's start per mV of input, from the two
+* small trials after a quiet cycle; offset_mv: the input offset they show
+let gain = (dq3 - dq5) / (vq3 - vq5)
+let gain_per_mv = gain / 1000
+let offset_mv = 1000 * ((dq3 + dq5) / (2 * gain) - (vq3 + vq5) / 2)
+* trial_mv: the smaller of the two quiet-preceded small inputs, as they reached the comparator
+let trial_mv = 1000 * vq3
+if -vq5 < vq3
+  let trial_mv = -1000 * vq5
+end
+* memory_mv: the input-referred shift left by the previous opposite 0.5 V trial, at the latch's
+* start: d / gain - offset - the same-sign small input after a quiet cycle; the largest
+* magnitude over the ten (cycles 7, 11, ..., 23 are +0.5 mV, 9, 13, ..., 25 are -0.5 mV)
+let o_v = offset_mv / 1000
+let mems = vector(10)
+let mems[0] = d7 / gain - o_v - vq3
+let mems[1] = d9 / gain - o_v - vq5
+let mems[2] = d11 / gain - o_v - vq3
+let mems[3] = d13 / gain - o_v - vq5
+let mems[4] = d15 / gain - o_v - vq3
+let mems[5] = d17 / gain - o_v - vq5
+let mems[6] = d19 / gain - o_v - vq3
+let mems[7] = d21 / gain - o_v - vq5
+let mems[8] = d23 / gain - o_v - vq3
+let mems[9] = d25 / gain - o_v - vq5
+let memory_mv = 1000 * vecmax(abs(mems))
+* margin_mv: the smallest stage-2 output difference at the latch's start of the ten small
+* trials after a large one, signed to the right answer
 let margins = vector(10)
-let margins[0] = m1
-let margins[1] = -m3
-let margins[2] = m5
-let margins[3] = -m7
-let margins[4] = m9
-let margins[5] = -m11
-let margins[6] = m13
-let margins[7] = -m15
-let margins[8] = m17
-let margins[9] = -m19
+let margins[0] = d7
+let margins[1] = -d9
+let margins[2] = d11
+let margins[3] = -d13
+let margins[4] = d15
+let margins[5] = -d17
+let margins[6] = d19
+let margins[7] = -d21
+let margins[8] = d23
+let margins[9] = -d25
 let margin_mv = 1000 * vecmin(margins)
 let thr_i = 0.1 * i_on
 let thr_v = 0.9 * vdd_run
@@ -143,6 +179,10 @@ set half_v_s = "$&half_v"
 set margin_s = "$&margin_mv"
 set ion_s = "$&ion_ua"
 set is1_s = "$&i_stage1_ua"
+set gain_s = "$&gain_per_mv"
+set mem_s = "$&memory_mv"
+set off_s = "$&offset_mv"
+set trial_s = "$&trial_mv"
 * the rest on a uniform 50 ps grid
 linearize v(dcmp) v(dcmpb) v(vss2)
 let dt = 50e-12
@@ -154,6 +194,10 @@ let margin_mv = $margin_s
 let ion_ua = $ion_s
 let i_stage1_ua = $is1_s
 let loop_gain = $lg_s
+let gain_per_mv = $gain_s
+let memory_mv = $mem_s
+let offset_mv = $off_s
+let trial_mv = $trial_s
 * on_ns: longest run of samples with I(vss2) above 10% of the on-current
 let run = 0
 let best = 0
@@ -170,15 +214,17 @@ while k < n
   let k = k + 1
 end
 let on_ns = best * 1e9
-* errors and valid_ns over the small-trial cycles c = 1, 3, ..., 19 (expected dcmp: 1, 0, 1, ...)
+* errors: wrong-sign decisions of the ten small trials after a large one (cycles 7, 9, ..., 25;
+* dcmp read at the rising edge that ends the cycle, where the controller samples it; expected
+* 1, 0, 1, ...); valid_ns: cycle start to dcmp or dcmpb, whichever rises, at 90% of vdda,
+* worst over the same cycles (no rise inside a cycle reads as 1 s and fails the row)
 let errors = 0
 let valid_worst = 0
-let c = 1
+let c = 7
 let want = 1
-while c < 20
+while c < 26
   let k0 = c * 1250
   let k1 = (c + 1) * 1250
-  * read at the rising edge that ends the cycle
   let got = 0
   if v(dcmp)[k1] > half_v
     let got = 1
@@ -186,7 +232,6 @@ while c < 20
   if got ne want
     let errors = errors + 1
   end
-  * first upward crossing of 90% by dcmp or dcmpb after the cycle start
   let tv = 1
   let k = k0 + 1
   while k <= k1
@@ -210,12 +255,15 @@ while c < 20
   let c = c + 2
   let want = 1 - want
 end
-* no rise inside a cycle reads as 1 s: it fails the row
 let valid_ns = valid_worst * 1e9
 print errors
 print margin_mv
 print valid_ns
 print on_ns
+print gain_per_mv
+print memory_mv
+print offset_mv
+print trial_mv
 print ion_ua
 print i_stage1_ua
 print loop_gain

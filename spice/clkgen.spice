@@ -1,12 +1,24 @@
 * clkgen: comparator phases and the sampling-edge sequence, from sg13_lv gates.
-* Hand-written. Inputs clk (16 MHz, 50%) and trk (from the controller: high while tracking),
-* both at vdda levels. All gates are static CMOS built below from sg13_lv devices.
+* Hand-written. Inputs clk (16 MHz, 50%), trk (from the controller: high while tracking) and
+* cmp_en (from the controller: clock the comparator in the next cycle), all at vdda levels.
+* All gates are static CMOS built below from sg13_lv devices.
 *
 * Phases: phi_amp high while clk is high (comparator stage 2 on), phi_lat high while clk is
-* low (latch regenerates). Each phase is gated by the other pair being fully off (true
-* output low AND complement high, sensed on the output nets), so neither pair of one phase
-* moves towards "on" before both nets of the other phase are off: non-overlap by
-* construction, its width being the gate delays.
+* low (latch regenerates), in the cycles that the controller reads only. Each phase is gated
+* by the other pair being fully off (true output low AND complement high, sensed on the
+* output nets), so neither pair of one phase moves towards "on" before both nets of the
+* other phase are off: non-overlap by construction, its width being the gate delays.
+*
+* Comparator clock enable: cmp_en comes from the controller's register one cycle ahead (high
+* through cycle k-1 when cycle k is read) and changes just after rising clk edges. A latch
+* transparent while clk is low (en_a) takes it in the low half before cycle k and holds it
+* through cycle k's high half, where it gates phi_amp; a second latch, transparent while clk
+* is high (en_l), takes en_a through cycle k's high half and holds it through the low half,
+* where it gates phi_lat. Each phase so sees an enable that cannot move while the phase can
+* be on: no runt pulse, whatever the controller's clock-to-output delay. The delay cells on
+* cmp_en and between the latches give each latch a hold margin of a delay cell (~0.3 ns at
+* ff_hot) over its closing edge. With cmp_en low, stage 2 stays off and the latch stays in
+* reset (dcmp holds), so cycles that nothing reads cost no decision and no current.
 *
 * Sampling edge (trk falls); each step starts only when the previous pair has FULLY
 * switched (true output low AND complement high, sensed on the output nets):
@@ -42,6 +54,28 @@ XMNA y a m vss sg13_lv_nmos w=0.6u l=0.13u         ; series pair: twice the inve
 XMNB m b vss vss sg13_lv_nmos w=0.6u l=0.13u       ; b is the later input (next to y)
 .ends clkgen_nand2
 
+.subckt clkgen_nand3 a b c y vdd vss
+XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u       ; parallel: inverter PMOS
+XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNA y a m1 vss sg13_lv_nmos w=0.9u l=0.13u        ; series triple: three times the inverter NMOS
+XMNB m1 b m2 vss sg13_lv_nmos w=0.9u l=0.13u
+XMNC m2 c vss vss sg13_lv_nmos w=0.9u l=0.13u      ; c is the earliest input (next to vss)
+.ends clkgen_nand3
+
+* static latch, transparent while g = 1 (gb = 0): input TG, two inverters, and a clocked
+* inverter that closes the loop while g = 0
+.subckt clkgen_lat d g gb q vdd vss
+XTN d g m vss sg13_lv_nmos w=0.3u l=0.13u          ; input TG, minimum size
+XTP d gb m vdd sg13_lv_pmos w=0.6u l=0.13u
+Xi1 m qb vdd vss clkgen_inv
+Xi2 qb q vdd vss clkgen_inv
+XFP1 f1 qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; feedback clocked inverter qb -> m, weak
+XFP2 m g f1 vdd sg13_lv_pmos w=0.3u l=0.13u        ; (on while g = 0): holds m, yields to the TG
+XFN2 m gb f2 vss sg13_lv_nmos w=0.3u l=0.13u
+XFN1 f2 qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends clkgen_lat
+
 * delay cell, non-inverting: two long-channel inverters (L = 0.5 um, ~4x slower than a
 * minimum one); sets the ordering margin, not the order
 .subckt clkgen_dly a y vdd vss
@@ -64,18 +98,25 @@ Xn x xbn y vdd vss clkgen_nor2
 .ends clkgen_open
 
 .subckt clkgen vdda vssa clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb
-* ---- input buffers (one small gate of load on each input)
+* ---- input buffers (one small gate of load on each input; cmp_en's is its delay cell)
 Xbc1 clk clkb_i vdda vssa clkgen_inv
 Xbc2 clkb_i clk_i vdda vssa clkgen_inv
 Xbt1 trk trkb_i vdda vssa clkgen_inv
 Xbt2 trkb_i trk_i vdda vssa clkgen_inv
 
+* ---- comparator clock enable: delay, latch while clk is low (en_a), delay, latch while clk
+*      is high (en_l)
+Xye cmp_en en_d vdda vssa clkgen_dly
+Xla en_d clkb_i clk_i en_a vdda vssa clkgen_lat
+Xya en_a en_ad vdda vssa clkgen_dly
+Xll en_ad clk_i clkb_i en_l vdda vssa clkgen_lat
+
 * ---- phases
-* phi_amp = clk AND (lat pair off); phi_lat = NOT clk AND (amp pair off)
+* phi_amp = clk AND en_a AND (lat pair off); phi_lat = NOT clk AND en_l AND (amp pair off)
 Xoa phi_amp phi_ampb amp_off vdda vssa clkgen_open
 Xol phi_lat phi_latb lat_off vdda vssa clkgen_open
-Xna clk_i lat_off amp_ab vdda vssa clkgen_nand2
-Xnl clkb_i amp_off lat_ab vdda vssa clkgen_nand2
+Xna clk_i lat_off en_a amp_ab vdda vssa clkgen_nand3
+Xnl clkb_i amp_off en_l lat_ab vdda vssa clkgen_nand3
 Xda amp_ab phi_amp phi_ampb vdda vssa clkgen_drv wn=0.5u wp=1u ; 20 fF + 10 fF wire: ~0.25 ns edges
 Xdl lat_ab phi_lat phi_latb vdda vssa clkgen_drv wn=0.5u wp=1u
 
