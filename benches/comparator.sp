@@ -6,7 +6,7 @@ comparator: back-to-back decisions at +/-0.5 mV after opposite 0.5 V trials, inp
 *         is stepped through 200 Ohm (a DAC switch); inp = vdum on an equal cap_cmim to ground.
 *         Both are sampled at vcm (0.58 V through 1 kOhm) by kit TGs like the sampler's top
 *         switches, opened at the start of cycle 2, and then float for 24 cycles.
-* Prints: errors, margin_mv, valid_ns, on_ns, gain_per_mv, memory_mv, offset_mv, trial_mv,
+* Prints: errors, margin_mv, valid_ns, on_ns, gain_per_mv, memory_mv, drift_mv, offset_mv, trial_mv,
 *         ion_ua, i_stage1_ua, loop_gain (definitions in the control section)
 * ==========================================================================================
 * Trials (vtop - vcm, set 12 ns into the cycle by the bottom-plate step, 0.2 ns edges;
@@ -140,21 +140,20 @@ if -vq5 < vq3
   let trial_mv = -1000 * vq5
 end
 * memory_mv: the input-referred shift left by the previous opposite 0.5 V trial, at the latch's
-* start: d / gain - offset - the same-sign small input after a quiet cycle; the largest
-* magnitude over the ten (cycles 7, 11, ..., 23 are +0.5 mV, 9, 13, ..., 25 are -0.5 mV)
-let o_v = offset_mv / 1000
-let mems = vector(10)
-let mems[0] = d7 / gain - o_v - vq3
-let mems[1] = d9 / gain - o_v - vq5
-let mems[2] = d11 / gain - o_v - vq3
-let mems[3] = d13 / gain - o_v - vq5
-let mems[4] = d15 / gain - o_v - vq3
-let mems[5] = d17 / gain - o_v - vq5
-let mems[6] = d19 / gain - o_v - vq3
-let mems[7] = d21 / gain - o_v - vq5
-let mems[8] = d23 / gain - o_v - vq3
-let mems[9] = d25 / gain - o_v - vq5
+* start. Each pair of neighbouring small trials (+0.5 mV at cycle c after -0.5 V, -0.5 mV at
+* c + 2 after +0.5 V) gives it as half the difference of d / gain less that of the two
+* quiet-preceded trials, which cancels the offset and, to first order, the slow drift of the
+* floating inputs (their leakage); the largest magnitude over the five pairs
+let mems = vector(5)
+let mems[0] = ((d7 - d9) / gain - (vq3 - vq5)) / 2
+let mems[1] = ((d11 - d13) / gain - (vq3 - vq5)) / 2
+let mems[2] = ((d15 - d17) / gain - (vq3 - vq5)) / 2
+let mems[3] = ((d19 - d21) / gain - (vq3 - vq5)) / 2
+let mems[4] = ((d23 - d25) / gain - (vq3 - vq5)) / 2
 let memory_mv = 1000 * vecmax(abs(mems))
+* drift_mv: the change of inp - inn between cycles 7 and 9 and cycles 23 and 25 (1 us), from the
+* small trials' common part d / gain: the leakage of the floating inputs
+let drift_mv = 1000 * ((d23 + d25) - (d7 + d9)) / (2 * gain)
 * margin_mv: the smallest stage-2 output difference at the latch's start of the ten small
 * trials after a large one, signed to the right answer
 let margins = vector(10)
@@ -181,6 +180,7 @@ set ion_s = "$&ion_ua"
 set is1_s = "$&i_stage1_ua"
 set gain_s = "$&gain_per_mv"
 set mem_s = "$&memory_mv"
+set drift_s = "$&drift_mv"
 set off_s = "$&offset_mv"
 set trial_s = "$&trial_mv"
 * the rest on a uniform 50 ps grid
@@ -196,6 +196,7 @@ let i_stage1_ua = $is1_s
 let loop_gain = $lg_s
 let gain_per_mv = $gain_s
 let memory_mv = $mem_s
+let drift_mv = $drift_s
 let offset_mv = $off_s
 let trial_mv = $trial_s
 * on_ns: longest run of samples with I(vss2) above 10% of the on-current
@@ -262,6 +263,7 @@ print valid_ns
 print on_ns
 print gain_per_mv
 print memory_mv
+print drift_mv
 print offset_mv
 print trial_mv
 print ion_ua

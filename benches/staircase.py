@@ -7,15 +7,23 @@ VDDA crosses 1.08 V, so calibration runs while the bias settles (the controller'
 wait covers it). VIN is driven through 1 kOhm; each level changes two cycles after the
 previous sampling instant and is held through its conversion. Levels: tests/cases.
 
-Prints: code_error_max (LSB), cal_cycles (reset release to CAL_DONE), i_vdda_ua and i_vref_ua
-(averages over seven whole conversions, from the transient). model_diff_max is not printed:
-the real-number model is not built yet.
+The comparator's input-referred noise, estimated from a .noise run of its preamplifier at this
+corner (python/tulsar_meas/noise.py), is injected as a seeded Gaussian current into stage 1's
+load node, a new value each cycle, so that a balanced decision resolves as in silicon.
+
+Prints: code_error_max (LSB), exact_misses (levels 0.3 LSB or more from a transition that did
+not read exactly their ideal code), cal_cycles (reset release to CAL_DONE), i_vdda_ua and
+i_vref_ua (averages over seven whole conversions, from the transient), noise_uv (the injected
+noise, input-referred), and setting (1 when ngspice ran through on its first integration
+setting). model_diff_max is not printed: the real-number model is not built yet.
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+from tulsar_meas import codes as cd  # noqa: E402
 from tulsar_meas import figures as fg  # noqa: E402
+from tulsar_meas import noise  # noqa: E402
 from tulsar_meas import run  # noqa: E402
 
 TCLK = 62.5e-9
@@ -44,6 +52,9 @@ def body():
     vref = float(run.env("SIGNOFF_VREF"))
     run.write_spiceinit(d)
     vvp = run.build_vvp(d, ["rtl/tulsar_ctrl.sv"], "tulsar_ctrl")
+    # the comparator's noise, estimated from .noise at this corner, injected as a seeded current
+    # into stage 1's load node (design notes: comparator noise)
+    vn, gain, i_rms = noise.input_noise_v(d)
     levels = [x * vref / 1024 for x in read_levels()]
     n = len(levels)
 
@@ -77,7 +88,9 @@ def body():
     lines += [
         "actl [dclk drst ddcmp] [" + " ".join("q" + x for x in drv) + " "
         + " ".join("q" + x for x in obits) + " qdrdy qcal] ctrl",
-        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        # the compiled design by its name in the run folder, where ngspice runs: ngspice
+        # lowercases the .model line, and a path with capitals would then name no file
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{os.path.basename(vvp)}"]',
         "adrv [" + " ".join("q" + x for x in drv) + "] [" + " ".join("b" + x for x in drv) + "] dacb",
         "aout [" + " ".join("q" + x for x in obits) + " qdrdy qcal] [" + " ".join(obits) + " drdy cal] dacb",
         f".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=0.15n t_fall=0.15n)",
@@ -85,9 +98,13 @@ def body():
     lines += [f"r{x} b{x} {x} 100" for x in drv]
     lines += [f"rl{x} {x} 0 1meg" for x in obits + ["drdy", "cal"]]
     lines += ["xdut vdda 0 vref vin clk " + " ".join(drv) + " dcmp tulsar"]
+    lines += [f"* comparator noise: {vn * 1e6:.1f} uV rms at the input (.noise estimate, preamplifier gain "
+              f"{gain:.2f}), as {i_rms * 1e9:.3f} nA rms into ldp, a new value 1 ns after each rising CLK edge",
+              noise.trrandom_source("inz", "0", "xdut.xcmp.ldp", 0.0, i_rms, T_EDGE0 + 1e-9, TCLK)]
     meas = ["treset", "tcal"] + [f"ts{k}" for k in range(1, n + 1)] + [f"td{k}" for k in range(1, n + 1)]
     meas += [f"b{k}_{j}" for k in range(1, n + 1) for j in range(10)] + ["idd", "iref"]
-    ctl = [*run.control_head(), f"tran 0.1n {tstop:.4e} 0 0.5n",
+    save = ["v(rst_n)", "v(cal)", "v(btrk)", "v(drdy)", "i(vvdda)", "i(vvref)"] + [f"v({x})" for x in obits]
+    ctl = [*run.control_head(), "save " + " ".join(save), f"tran 0.1n {tstop:.4e} 0 0.5n",
            f"meas tran treset when v(rst_n)={hv} rise=1",
            f"meas tran tcal when v(cal)={hv} rise=1"]
     for k in range(1, n + 1):
@@ -112,6 +129,10 @@ def body():
     for vi, c, e in zip(vins, codes, errs):
         print(f"# level {vi * 1024 / vref:8.2f} LSB: code {c:4d}, error {e:+d}")
     print(f"code_error_max = {max(abs(e) for e in errs)}")
+    misses, judged = cd.exact_misses(vins, codes, vref)
+    print(f"# {judged} levels {cd.GUARD_LSB} LSB or more from a transition")
+    print(f"exact_misses = {misses}")
+    print(f"noise_uv = {vn * 1e6:.1f}")
     print(f"cal_cycles = {fg.cycles(v['treset'], v['tcal'], TCLK):.2f}")
     span = (n - 1) * CONV
     print(f"# current averages over {span} cycles, from the first to the last sampling instant")

@@ -61,7 +61,7 @@ class Retry(unittest.TestCase):
         self.assertIsNone(err)
         self.assertEqual(len(calls), 1)
         self.assertEqual(calls[0], DECK)
-        self.assertEqual(out, "")
+        self.assertEqual(out, "setting = 1\n")
 
     def test_second_after_a_stop(self):
         text, calls, out, err = self.call([(0, STOP), (0, "tcal = 1e-06\n")])
@@ -74,6 +74,7 @@ class Retry(unittest.TestCase):
         self.assertIn("(x.log)", out)
         # ngspice's own words stay in its log: a sign-off voids a run that prints them
         self.assertNotIn("imestep too small", out)
+        self.assertTrue(out.endswith("setting = 2\n"))
 
     def test_every_attempt_stops(self):
         text, calls, out, err = self.call([(1, STOP)] * len(run.ATTEMPTS))
@@ -91,6 +92,41 @@ class Retry(unittest.TestCase):
         text, calls, out, err = self.call([(0, "Error: measure tdone out of interval\n")])
         self.assertIsNotNone(err)
         self.assertEqual(len(calls), 1)
+
+
+class CapitalisedFolder(unittest.TestCase):
+    """A d_cosim deck run from a folder whose path holds capitals: ngspice lowercases the
+    .model line, so the compiled design must be named relative to the run folder. Needs
+    ngspice with d_cosim and Icarus; without them the test fails."""
+
+    def test_dcosim_in_capitals(self):
+        with tempfile.TemporaryDirectory(prefix="Tulsar_") as top:
+            d = os.path.join(top, "Build", "Typ")
+            os.makedirs(d)
+            vvp = run.build_vvp(d, ["tests/cases/dcosim_echo.sv"], "dcosim_echo", out="echo.vvp")
+            deck = "\n".join([
+                "* d_cosim from a capitalised folder",
+                "vclk clk 0 pulse(0 1.2 5n 0.1n 0.1n 4.9n 10n)",
+                "vd d 0 pwl(0 0 12n 0 12.1n 1.2)",
+                "aadc [clk d] [dclk dd] adcb",
+                ".model adcb adc_bridge(in_low=0.6 in_high=0.6)",
+                "actl [dclk dd] [dq] ctrl",
+                f'.model ctrl d_cosim simulation="ivlng" sim_args=["{os.path.basename(vvp)}"]',
+                "adac [dq] [q] dacb",
+                ".model dacb dac_bridge(out_low=0 out_high=1.2 t_rise=0.1n t_fall=0.1n)",
+                "rq q 0 1meg",
+                ".control", "tran 0.1n 40n",
+                "meas tran qa find v(q) at=10n",
+                "meas tran qb find v(q) at=30n",
+                ".endc", ".end", ""])
+            buf = io.StringIO()
+            with redirect_stdout(buf):
+                text = run.ngspice(d, deck, "echo")
+            from tulsar_meas import figures as fg
+            v = fg.parse_meas(text, ["qa", "qb"])
+            self.assertLess(v["qa"], 0.1)       # d low at the 5 ns edge
+            self.assertGreater(v["qb"], 1.1)    # d high at the 15 and 25 ns edges
+            self.assertIn("setting = 1", buf.getvalue())
 
 
 if __name__ == "__main__":

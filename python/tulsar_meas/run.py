@@ -142,6 +142,8 @@ def ngspice(d, deck_text, name="run", attempts=ATTEMPTS):
         if r.returncode == 0 and not bad:
             if stops:
                 print(f"# ngspice ran through with {label} (attempt {k}); before: " + "; ".join(stops))
+            # the setting it ran through on, 1 for the configuration's own (a project row)
+            print(f"setting = {k}")
             return text
         if not small or k == len(attempts):
             raise BenchError(f"ngspice failed (exit {r.returncode}) in {log}:\n" + "\n".join(bad[:10]))
