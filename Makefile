@@ -7,7 +7,7 @@ SEED ?= 7
 CORNERS := tt,ss_cold,ff_hot
 BUILD := build
 
-.PHONY: typ corners cal rtl pytest rtltest test pending clean
+.PHONY: typ corners cal rtl pytest rtltest test pending clean core-gds core-lvs core-png
 
 # The 8-step staircase on transistors at the typical corner (controller in d_cosim).
 typ:
@@ -32,11 +32,30 @@ rtl:
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/tulsar_ctrl.sv; synth -top tulsar_ctrl; stat" > /dev/null
 	grep -Eq "^ +[0-9]+ cells$$" $(BUILD)/rtl/synth.log
 
-# Tests of the project's measurements (python) and of the cal bench's offset search (Icarus).
+# The comparator core's layout: Magic draws it from the kit's generators (layout/comparator_core.tcl)
+# into build/layout/; core-lvs signs it off alone (DRC, LVS, extraction and its own bench);
+# core-png draws doc/img/comparator_core.png from that GDS with KLayout.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+core-gds:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/comparator_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	test -s $(BUILD)/layout/comparator_core.gds
+	grep "^comparator_core:" $(BUILD)/layout/magic.log
+
+core-lvs: core-gds
+	signoff run signoff/comparator_core.toml
+
+core-png: core-gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+
+# Tests of the project's measurements (python), of the controller and of the cal bench's offset
+# search (Icarus).
 pytest:
 	cd python && python3 -m unittest discover -s tests -v
 
 rtltest:
+	bash tests/rtl/run_ctrl.sh $(BUILD)/rtltest
 	bash tests/rtl/run_cal_search.sh $(BUILD)/rtltest
 
 pending:

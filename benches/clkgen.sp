@@ -4,7 +4,8 @@ clkgen: phases, sampling-edge order and supply current
 * controller's register), once per 1 us conversion. Loads stand for the next stages' gates:
 * top_on/top_onb 60 fF (three TGs), in_on/in_onb 100 fF (input TG), dac_en/dac_enb 100 fF
 * (11 bottom-plate drivers), phi_* 20 fF (comparator); clkgen adds its own wire loads.
-* Figures: the sampling edge's step margins, the phases' non-overlap, clkgen's current, and
+* Figures: the sampling edge's step margins, the phases' non-overlap, clkgen's current, eq_ns
+* (the equalisation pulse's width, from phi_amp's rise; the DAC settles in 12 ns), and
 * idle_phase_v: the highest phi_amp or phi_lat in the cycles cmp_en leaves idle (0 to 124 ns
 * and 752 to 1124 ns), with amp_pulses and lat_pulses, the phases counted in the run.
 Vdd vsup 0 {vdd}
@@ -18,11 +19,13 @@ Rtrk trks trk 200
 * are clocked and the rest idle, as in a conversion; again from 1063.5 ns
 Vcen cens 0 pwl(0 0 63.5n 0 63.65n {vdd} 688.5n {vdd} 688.65n 0 1063.5n 0 1063.65n {vdd})
 Rcen cens cmp_en 200
-Xcg vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
+Xcg vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb top_on top_onb in_on in_onb dac_en dac_enb clkgen
 Cl1 phi_amp 0 20f
 Cl2 phi_ampb 0 20f
 Cl3 phi_lat 0 20f
 Cl4 phi_latb 0 20f
+Cl11 phi_eq 0 10f
+Cl12 phi_eqb 0 20f
 Cl5 top_on 0 60f
 Cl6 top_onb 0 60f
 Cl7 in_on 0 100f
@@ -30,7 +33,7 @@ Cl8 in_onb 0 100f
 Cl9 dac_en 0 100f
 Cl10 dac_enb 0 100f
 .control
-save v(vdda) v(clk) v(trk) v(phi_amp) v(phi_ampb) v(phi_lat) v(phi_latb) v(top_on) v(top_onb) v(in_on) v(in_onb) v(dac_en) v(dac_enb) i(vdd)
+save v(phi_eq) v(phi_eqb) v(vdda) v(clk) v(trk) v(phi_amp) v(phi_ampb) v(phi_lat) v(phi_latb) v(top_on) v(top_onb) v(in_on) v(in_onb) v(dac_en) v(dac_enb) i(vdd)
 tran 50p 1.2u
 meas tran vd find v(vdda) at=100n
 let h = vd / 2
@@ -57,6 +60,12 @@ meas tran t_lb_f1 when v(phi_latb)=$&h fall=3
 meas tran t_lb_r1 when v(phi_latb)=$&h rise=3
 meas tran t_ab_f1 when v(phi_ampb)=$&h fall=4
 meas tran i_avg avg i(vdd) from=126n to=1126n
+* equalisation pulse: width of phi_eq in the fourth clocked cycle, and its delay after phi_amp
+meas tran t_eq_r when v(phi_eq)=$&h rise=4
+meas tran t_eq_f when v(phi_eq)=$&h fall=4
+meas tran t_a_r4 when v(phi_amp)=$&h rise=4
+let eq_ns = 1e9 * (t_eq_f - t_eq_r)
+let eq_lag_ns = 1e9 * (t_eq_r - t_a_r4)
 * gating: no phase in the idle cycles; ten of each in the clocked ones
 meas tran ia1 max v(phi_amp) from=1n to=124n
 meas tran il1 max v(phi_lat) from=1n to=124n
@@ -136,6 +145,8 @@ echo "margin_min_ns = $&mmin"
 echo "phi_skew_ns = $&skew"
 echo "i_clkgen_ua = $&icg"
 echo "idle_phase_v = $&idle"
+echo "eq_ns = $&eq_ns"
+echo "eq_lag_ns = $&eq_lag_ns"
 * phases counted on a uniform grid (12 and 11: cycles 2..11, 18, and the high half of 19)
 set h_s = "$&h"
 linearize v(phi_amp) v(phi_lat)

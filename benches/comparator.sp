@@ -40,7 +40,7 @@ Vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 Rclk clks clk 50
 Rtrk trk vdda 10k
 Rcen cmp_en vdda 10k
-Xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb clkgen
+Xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb top_on top_onb in_on in_onb dac_en dac_enb clkgen
 C1 top_on 0 60f
 C2 top_onb 0 60f
 C3 in_on 0 100f
@@ -97,6 +97,9 @@ C8 dcmpb 0 5f
 * the SR latch starts at dcmp = 0 (a known state); a .nodeset, since an .ic there stops the
 * operating point from converging at ss_cold (design notes)
 .nodeset v(xdut.xcore.q)=0 v(xdut.xcore.qb)={vdd}
+* and stage 1 and the bias near their running state: at ss_cold the operating point of this
+* bench was not found without them (design notes)
+.nodeset v(vbn)=0.45 v(vbp)=0.62 v(xdut.ldp)=0.55 v(xdut.ldn)=0.55 v(xdut.xcore.tail)=0.1
 
 * ---------------------------------------------------------------- probes and control
 .control

@@ -114,7 +114,7 @@ def body():
         ctl += [f"meas tran b{k}_{j} find v(o{9 - j}) at=$&tq" for j in range(10)]
     ctl += [f"meas tran idd avg i(vvdda) from=$&ts1 to=$&ts{n}",
             f"meas tran iref avg i(vvref) from=$&ts1 to=$&ts{n}",
-            ".endc", ".end"]
+            "rusage time totiter traniter tranpoints accept rejected", ".endc", ".end"]
     # gear with the node shunts first: with plain gear this deck stops at ss_cold every time
     # (12.1 us, "timestep too small"), which cost a whole corner's run before the retry
     log = run.ngspice(d, "\n".join(lines + ctl) + "\n", "staircase", attempts=run.SHUNT_FIRST)

@@ -20,6 +20,9 @@
 * ff_hot) over its closing edge. With cmp_en low, stage 2 stays off and the latch stays in
 * reset (dcmp holds), so cycles that nothing reads cost no decision and no current.
 *
+* Equalisation: phi_eq is high for the first ~13 ns of each amplify phase (the DAC's settling
+* time), while the comparator shorts its stage-1 and stage-2 outputs.
+*
 * Sampling edge (trk falls); each step starts only when the previous pair has FULLY
 * switched (true output low AND complement high, sensed on the output nets):
 *   top_on falls, top_onb rises (top TGs and short switch open)  <- trk
@@ -97,7 +100,7 @@ Xi xb xbn vdd vss clkgen_inv
 Xn x xbn y vdd vss clkgen_nor2
 .ends clkgen_open
 
-.subckt clkgen vdda vssa clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb dac_en dac_enb
+.subckt clkgen vdda vssa clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb top_on top_onb in_on in_onb dac_en dac_enb
 * ---- input buffers (one small gate of load on each input; cmp_en's is its delay cell)
 Xbc1 clk clkb_i vdda vssa clkgen_inv
 Xbc2 clkb_i clk_i vdda vssa clkgen_inv
@@ -120,6 +123,20 @@ Xnl clkb_i amp_off en_l lat_ab vdda vssa clkgen_nand3
 Xda amp_ab phi_amp phi_ampb vdda vssa clkgen_drv wn=0.5u wp=1u ; 20 fF + 10 fF wire: ~0.25 ns edges
 Xdl lat_ab phi_lat phi_latb vdda vssa clkgen_drv wn=0.5u wp=1u
 
+* ---- equalisation pulse phi_eq (phi_eqb its complement): from the start of each amplify phase
+*      through the DAC's settling, so the comparator's stages forget the previous trial (about
+*      13 ns at tt; bench figure eq_ns). An RC delay on phi_amp: eq_rc charges at once through
+*      XEP while phi_amp is low and discharges through the rppd resistor while it is high;
+*      phi_eq = phi_amp AND NOT (eq_rc below the inverter's threshold)
+XEP eq_rc phi_amp vdda vdda sg13_lv_pmos w=1u l=0.13u    ; recharge: well within the 31 ns low phase
+XEN eq_rc phi_amp eq_r vssa sg13_lv_nmos w=1u l=0.13u    ; discharge switch, a few kOhm beside R
+XER eq_r vssa vssa rppd w=0.5u l=100u b=0                 ; ~53 kOhm (rppd; its sheet follows the corner)
+XEC eq_rc vssa cap_cmim w=11.5u l=11.5u                   ; ~200 fF; with R and the switch: ~13 ns to the threshold at tt
+Xe1 eq_rc eq_sl vdda vssa clkgen_inv wn=0.3u wp=0.6u l=0.5u ; long L: less crowbar on the slow ramp
+Xe2 eq_sl eq_slb vdda vssa clkgen_inv
+Xen phi_amp eq_slb eq_ab vdda vssa clkgen_nand2
+Xde eq_ab phi_eq phi_eqb vdda vssa clkgen_drv wn=0.5u wp=1u
+
 * ---- sampling sequence
 * top_on = trk AND (dac pair released)
 Xod dac_en dac_enb dac_off vdda vssa clkgen_open
@@ -140,6 +157,8 @@ XCW1 phi_amp vssa cparasitic c=10f      ; phases: short run to the comparator
 XCW2 phi_ampb vssa cparasitic c=10f
 XCW3 phi_lat vssa cparasitic c=10f
 XCW4 phi_latb vssa cparasitic c=10f
+XCW11 phi_eq vssa cparasitic c=10f
+XCW12 phi_eqb vssa cparasitic c=10f
 XCW5 top_on vssa cparasitic c=20f       ; to the three top TGs and the short switch
 XCW6 top_onb vssa cparasitic c=20f
 XCW7 in_on vssa cparasitic c=20f        ; to the input TG

@@ -10,7 +10,8 @@
 xbias vdda vssa vbn vbp bias
 * Clock generator: comparator phases from clk; the sampling edge from trk in causal order
 * (top switches and short open, then the input switch, then the bottom-plate drivers).
-xclk vdda vssa clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb top_on top_onb in_on in_onb
+xclk vdda vssa clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb top_on top_onb
++ in_on in_onb
 + dac_en dac_enb clkgen
 * vcm: rppd divider of vref to 0.58 vref, decoupled on MIM.
 xvcm vref vssa vcm vcm
