@@ -89,7 +89,7 @@ Rbp bps bp 200
 
 * ---------------------------------------------------------------- device under test
 * outputs drive the controller's input (~5 fF each)
-Xdut vdda 0 vss2 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb t6 t5 t4 t3 t2 t1 t0 hs
+Xdut vdda 0 vss2 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb t6 t5 t4 t3 t2 t1 t0 hs
 + dcmp dcmpb comparator
 C7 dcmp 0 5f
 C8 dcmpb 0 5f

@@ -3,9 +3,9 @@
 * dcmp = 1 when inp > inn. Raising the trim code (t6..t0, then hs) makes dcmp = 1 less likely.
 * vref is the bench reference (the trim may derive its unit current from it).
 * vss2 is stage 2's NMOS rail return (the macro ties it to vssa).
-.subckt comparator vdda vssa vss2 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb
+.subckt comparator vdda vssa vss2 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb
 + t6 t5 t4 t3 t2 t1 t0 hs dcmp dcmpb
-Xcore vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb ldp ldn dcmp dcmpb
+Xcore vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb ldp ldn dcmp dcmpb
 + comparator_core
 Xtrim vdda vssa vbn vref ldp ldn t6 t5 t4 t3 t2 t1 t0 hs trim_dac
 .ends comparator

@@ -24,12 +24,16 @@
 * SR: cross-coupled NOR pair on the buffered latch outputs lpb/lnb (both low in reset: holds),
 *   so dcmp keeps its value through the next rising CLK edge; inverters buffer dcmp/dcmpb.
 * phi_latb is not used inside the core (the PMOS reset devices take phi_lat directly).
+* Equalisation: phi_eq/phi_eqb short ldp to ldn and s2p to s2n at the start of each amplify
+*   phase, while the DAC settles, so a decision carries no memory of the previous trial
+*   (comparator bench memory_mv; without it, added capacitance on s2p/s2n left mV of memory).
 *
 * Currents (schematic, comparator bench at tt, signoff sim): stage 1 24.5 uA static; stage 2
 * 18.8 uA while on.
 * Drawn in layout/comparator_core.tcl: its benches simulate the extracted core, so this
 * schematic carries no estimated wire loads.
-.subckt comparator_core vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb ldp ldn dcmp dcmpb
+.subckt comparator_core vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb
++ ldp ldn dcmp dcmpb
 * ---- stage 1
 XM1 ldn inp tail vssa sg13_lv_nmos w=64u l=1u ng=16    ; 16 x 4u fingers, W/L = 64: weak inversion at every corner, so gm1 ~ Id/(n kT/q) and the trim step tracks kT/q
 XM2 ldp inn tail vssa sg13_lv_nmos w=64u l=1u ng=16    ; twin of XM1
@@ -81,4 +85,15 @@ XB1 dcmp qb vdda vdda sg13_lv_pmos w=1u l=0.13u
 XB2 dcmp qb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 XB3 dcmpb q vdda vdda sg13_lv_pmos w=1u l=0.13u
 XB4 dcmpb q vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+* ---- equalisation while the DAC settles (phi_eq high, phi_eqb low: the first ~13 ns of each
+*      amplify phase, from clkgen): both stages forget the previous trial instead of
+*      recovering from it; released, they amplify only the new, settled input
+XEQ1 ldp phi_eqb ldn vdda sg13_lv_pmos w=2u l=0.13u     ; stage 1: PMOS, Vsg ~0.7 V at the load's level
+XEQ2N s2p phi_eq s2n vssa sg13_lv_nmos w=2u l=0.13u     ; stage 2: TG at its ~0.5 V common mode
+XEQ2P s2p phi_eqb s2n vdda sg13_lv_pmos w=4u l=0.13u
+* ---- noise-limiting capacitors on stage 2's outputs: their kT/C over the preamplifier's gain
+*      dominates the input-referred noise (.noise estimate: ~240 uV rms with none, ~150 uV with
+*      40 fF); more slows stage 2's recovery where the equalisation ends
+XCN1 s2p vssa cap_cmim w=5.1u l=5.1u                   ; ~40 fF
+XCN2 s2n vssa cap_cmim w=5.1u l=5.1u                   ; ~40 fF
 .ends comparator_core

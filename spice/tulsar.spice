@@ -21,7 +21,7 @@ xsmp vdda vssa vin bus vtop vdum vcm top_on top_onb in_on in_onb sampler
 xdac vdda vssa vref bus vtop vdum d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_en dac_enb cdac
 * Comparator: inp = vdum (held at vcm), inn = vtop; dcmp = 1 when vdum > vtop, i.e. the input
 * is above the trial level. Stage 2's NMOS rail return (vss2) is tied to vssa in the macro.
-xcmp vdda vssa vssa vref vdum vtop vbn vbp phi_amp phi_ampb phi_lat phi_latb
+xcmp vdda vssa vssa vref vdum vtop vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb
 + t6 t5 t4 t3 t2 t1 t0 hs dcmp dcmpb comparator
 * dcmpb drives nothing outside the comparator; an estimated wire load on it keeps it loaded
 * like dcmp's line to the controller's input (kit wire-load capacitor).

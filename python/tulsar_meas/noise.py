@@ -33,12 +33,14 @@ def deck_lines(vdd, vref):
         "xbias vdda 0 vbn vbp bias",
         "* phases held: phi_amp high, phi_lat low, through 1 kOhm",
         "rpa vdda phi_amp 1k", "rpab phi_ampb 0 1k", "rpl phi_lat 0 1k", "rplb vdda phi_latb 1k",
+        "* equalisation off (it ends ~13 ns into the amplify phase)",
+        "rpe phi_eq 0 1k", "rpeb vdda phi_eqb 1k",
         "* trim at code 63 with the half step on (the code nearest zero)",
         "rt6 t6 0 1k", *[f"rt{i} t{i} vdda 1k" for i in range(6)], "rhs hs vdda 1k",
         "* inputs at vcm through 1 kOhm each; the small-signal drive on inn",
         f"vinp inp_s 0 {VCM}", "rinp inp_s inp 1k",
         f"vinn inn_s 0 dc {VCM} ac 1", "rinn inn_s inn 1k",
-        "xcmp vdda 0 0 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb "
+        "xcmp vdda 0 0 vref inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb "
         "t6 t5 t4 t3 t2 t1 t0 hs dcmp dcmpb comparator",
         "* test current into stage 1's load node ldp (the converter benches inject their noise there)",
         "itest 0 xcmp.ldp dc 0 ac 0",
