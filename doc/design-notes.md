@@ -32,6 +32,21 @@ the sampling edge waits for both nets of the previous pair (true low and complem
 on the output nets). Pair skew under 30 ps at tt; step margins 0.69 / 1.05 / 0.52 ns
 (tt / ss_cold / ff_hot, clkgen bench).
 
+**Comparator clocked in every cycle.** The comparator decided in every cycle, also in the
+40-cycle bias wait and the tracking cycles, where its inputs sit shorted at vcm: each such cycle
+was a balanced decision that nothing read, costing stage 2's and the latch's current, and the
+converter benches' "timestep too small" stops fell on such decisions. Fix: the controller's
+cmp_en, registered one cycle ahead, and in clkgen a latch transparent while CLK is low (gates
+phi_amp) followed by one transparent while CLK is high (gates phi_lat), with a delay cell in
+front of each, so each phase sees an enable that cannot move while it can be on. clkgen bench
+(schematic, `signoff sim ... clkgen`, every corner): idle_phase_v 0.5 to 0.6 mV in the cycles
+left idle, 12 amplify and 11 latch phases in the clocked ones, as scheduled.
+
+**A plain AND gate on the enable would race.** With cmp_en registered in the cycle it enables,
+phi_amp = CLK AND cmp_en gives a runt pulse as long as the controller's clock-to-output delay
+whenever cmp_en falls just after a rising edge. Fix: the enable is registered a cycle ahead and
+latched as above (no runt at any delay below half a cycle).
+
 ## Sampler, DAC switches and vcm
 
 **Gate tunnelling offsets the sample.** Wide NMOS switches on the bus leak gate current (about
@@ -80,12 +95,62 @@ edges still set their own breakpoints.
 
 ## Comparator
 
+**The comparator bench held its inputs through 200 Ohm.** Ideal sources behind 200 Ohm erase
+the kickback and leakage that a floating top plate shows. Fix: the bench drives the core as the
+converter does: inn on a 2.4 pF cap_cmim whose bottom plate is stepped through 200 Ohm, inp on
+an equal cap to ground, both sampled at vcm by kit TGs and left floating for 24 cycles, and it
+prints gain_per_mv, memory_mv (from pairs of neighbouring small trials, which cancel offset and
+drift), drift_mv and trial_mv (the small trials as they reach the inputs: 0.24 to 0.44 mV, as
+the array couples 0.87 to 0.98 of a bottom-plate step and the sampling edge leaves a pedestal).
+With the core as it was: memory_mv 0.009 at tt, 0.06 at ss_cold, 0.04 at ff_hot (schematic).
+
+**Comparator noise over the plan's budget.** A .noise estimate of the preamplifier in its
+amplify state (python/tulsar_meas/noise.py) gave 237 / 224 / 245 uV rms input-referred at tt /
+ss_cold / ff_hot against the plan's 150 uV, and in the staircase a level 0.3 LSB from a
+transition would then flip about one time in ten. Cause: kT/C of stage 2's outputs (about 10 fF)
+over a preamplifier gain of 11.6. Tried (comparator bench, schematic, scratch copies of the
+core): 100 fF on each output gave 114 uV but 4.5 mV of memory and 10 wrong decisions at tt
+(stage 2, driven to its rails by the old trial during the DAC's 12 ns, did not recover); a
+stage-1 load loop gain of 0.75 (gain 21.6, 154 uV) gave 0.25 mV of memory at tt; 0.67 with
+30 fF gave 4.6 mV and 10 errors at ss_cold. Fix: equalise both stages while the DAC settles
+(next note), then 40 fF MIM on each stage-2 output: 147 / 134 / 158 uV, loop gain kept at 0.5.
+
+**Memory of the previous trial once the outputs are loaded.** With any added capacitance the
+stages, driven to their rails by the previous 0.5 V trial in the first 12 ns of the cycle (the
+bench applies each trial 12 ns in, the DAC's settling budget), had not recovered by the latch's
+start. Fix: phi_eq from clkgen (an RC delay of rppd and cap_cmim on phi_amp: 13.7 / 19.6 /
+10.2 ns at tt / ss_cold / ff_hot, clkgen bench eq_ns) shorts ldp to ldn (PMOS) and s2p to s2n
+(TG) for the DAC's settling; stage 1 alone equalised still left 0.26 to 0.67 mV at ss_cold.
+Comparator bench with the fix (schematic): memory_mv 0.0008 / 0.015 / 0.014, errors 0,
+valid_ns 32.55 / 33.6 / 32.2 at tt / ss_cold / ff_hot.
+
+**Operating point of the floating-input bench at ss_cold.** With the inputs on capacitors and
+the new core, gmin and source stepping failed at ss_cold for some variants. Fix: .nodeset on
+the bias lines, stage 1's load nodes and its tail (ngspice found the point at once with them).
+
 **Operating point failed at ss_cold.** An `.ic` on the SR latch's nodes, with CLK starting high,
 stopped the comparator bench's operating point from converging at ss_cold. Fix: `.nodeset` on
 the SR latch instead of `.ic`, and CLK starting low with its rising edge 0.1 ns into the cycle.
 The bench then runs at ss_cold: errors 0, valid_ns 35.1, on_ns 32.9.
 
 ## Whole macro and its benches
+
+**d_cosim benches failed under a capitalised run folder.** ngspice lowercases the .model line,
+so an absolute sim_args path with capitals named no file; with such a path a small test deck
+hung instead of failing. Fix: the compiled controller is named by its file name in the run
+folder, where ngspice runs; python/tests/test_run.py runs a d_cosim deck from a folder with
+capitals in its path.
+
+**Balanced decisions with no noise.** ngspice's devices are silent in a transient, so a latch
+given an exactly balanced input regenerated from numerical noise alone. Fix: the staircase (and
+the cal bench) inject the comparator's noise from the .noise estimate as a seeded trrandom
+current into stage 1's load node ldp, a new value each cycle, sized by the noise deck's own ac
+transfer from that node (an estimate of a clocked circuit's noise, from .noise).
+
+**Staircase too slow for CI.** A staircase corner took 17 to 19 minutes. With only the
+vectors its measures use saved and the comparator clocked only in the cycles read, the tt run
+took 663 s of analysis on a machine running seven other simulations (`signoff sim ...
+staircase --corner tt`, schematic, rusage: 66,039 accepted and 15,885 rejected time points).
 
 **Whole-macro transient killed by the 30-minute time-out.** The staircase bench at tt did not
 finish within signoff's time-out. Causes: the DAC switch's closed-loop non-overlap logic (42
