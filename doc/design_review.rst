@@ -1,45 +1,157 @@
-Second design review of the plan
-================================
+..  ========================================================================================
+..  tulsar design review table: every finding of the plan's reviews and of the reviews of
+..  the built design, with its case, severity, fix and the run or row that covers it
+..  ========================================================================================
 
-Cases found by reading the plan of record and the specification (nothing was simulated by the
-review). Each entry says why the case held for the plan and what the project now does about it.
-Figures named here come from the runs listed in docs/review.md and the README.
+tulsar design review
+====================
 
-R2-1. Trim set at one temperature, used at another
---------------------------------------------------
-The trim step is 2 Iu/gm1; with the unit current mirrored from the beta multiplier, Iu/gm1 grows
-with temperature while the pair's threshold mismatch stays nearly constant in millivolts. A code
-found at -40 C then over- or under-corrects by 50 to 90% of the offset once the die warms to
-85 C without a reset, and no row calibrates at one temperature and measures at another: every
-bench calibrates and measures at its own corner. Held; **still open**: the trim unit is not yet
-derived to keep Iu/gm1 constant, and no bench yet calibrates cold and measures hot (or the
-reverse). Listed in signoff/pending as ``trim_temperature_hold``.
+Three reviews are entered here: DR1 to DR9, the plan's design review (nothing simulated, hand
+estimates); R2-1 to R2-4, the second review of the plan; R3-1 to R3-10, the review of the
+first cut on transistors (netlists and benches read, and runs of the landed commit with
+``signoff sim`` at one bench and one corner). Severity: *high* where a binding row could pass
+on a wrong design or fail on a good one, *medium* where a plan budget or a figure's meaning is
+at stake, *low* for the rest. Rows named here are the sign-off rows (``signoff/tulsar.toml``
+and the locked limits); their figures are in the README's results table, generated from the
+CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs of that bench
+(schematic unless the entry says extracted) recorded in doc/design-notes.md.
 
-R2-2. Calibration before the bias has settled
----------------------------------------------
-If the search started at reset release, its MSB decision would come about three cycles after
-the supply crossed 1.08 V, while the bias (allowed 2 us) may still be low; a wrong MSB leaves up
-to half the reach uncorrected until the next reset. Held for the plan; **fixed**: the controller
-waits 40 cycles (2.5 us) after RST_N rises before the first trial, so calibration ends 67 cycles
-after release (limit 128). The staircase and cal benches ramp VDDA from 0 in 2 us and release
-RST_N as VDDA crosses 1.08 V, so calibration runs on the bias as it starts; calibration_time
-and offset_after_trim are judged on those runs.
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 7 34 24
 
-R2-3. The gated SNDR leaves out the sampler's tracking distortion
-------------------------------------------------------------------
-The specification's list of what the SNDR includes does not exclude distortion, but the plan
-gates the SNDR without the input TG's tracking lag and only prints the one with it. A Ron spread
-of 0.8 kOhm at ss_cold would cost about 4 dB near Nyquist and no row would see it. Held;
-**not built yet**: the model is the part that computes both figures; its entry in
-signoff/pending carries the rule (the gated sndr_db includes tracking with tau(v) measured
-through the 1 kOhm source; the figure without it is printed beside it). The sampler bench
-already prints Ron over 0..1 V and its spread at each corner.
-
-R2-4. A bias that never starts passes the start-up row
-------------------------------------------------------
-Comparing the current 2 us after the crossing with the current at 40 us of the same run reads
-0% for a bias stuck near zero, and for one still creeping at 40 us. Held for the plan;
-**fixed**: the startup bench takes its reference from a separate run of the same bias at the
-same corner placed in its running state, prints bias_error_pct = 100 when that reference is
-below 10% of the design current, and the project row bias_running holds the reference above
-0.3 uA at every corner.
+   * - id
+     - case
+     - severity
+     - fix
+     - run or row
+   * - DR1
+     - Input TG tracking distortion: Ron varying with VIN lags the held sample by a
+       signal-dependent tau near fs/2.
+     - high
+     - Flatness budget 0.23 kOhm for TG plus bus leg at every corner; long-L TG, kn ~ kp.
+     - row sampler_ron_flatness; the model's two SNDRs come with the model (pending).
+   * - DR2
+     - Top plate below ground opens the off top switch.
+     - high
+     - NMOS long-L pair, vcm = 0.58 V, top switches as TGs.
+     - rows vtop_floor, vtop_ceiling, vtop_charge_kept; staircase level 1020.4.
+   * - DR3
+     - vcm moving at the sampling edge is not common mode.
+     - medium
+     - Short switch joining vtop and vdum while tracking; it opens with the top TGs.
+     - sampler bench dvcm_err_mv (pending key sampler_vcm_step); staircase order of levels.
+   * - DR4
+     - MSB trial not ordered after the top switches open.
+     - high
+     - clkgen releases dac_en only after the input TG has opened, which follows the top TGs.
+     - row sampling_order_margin.
+   * - DR5
+     - Comparator bench and on_ns could not tell a switched stage from a static one.
+     - high
+     - Bench clocked by the transistor clkgen, on_ns as the longest unbroken stage-2 current;
+       planted fault with stage 2's NMOS rail switch held on.
+     - row comparator_powered; fault stage2_switch_on.
+   * - DR6
+     - Trim step, reach and residual don't fit.
+     - high
+     - Reach >= 13.5 mV at ss_cold, step <= 0.4 mV at ff_hot, half-step unit after the search,
+       units in strong inversion.
+     - rows offset_after_trim, trim_range (stretch), offset_sigma; goal trim_coverage_sigma.
+   * - DR7
+     - DNL from a coarse, noisy ramp overstates the worst code.
+     - medium
+     - Transitions by bisection on the noiseless model.
+     - not built yet: the model (pending key model).
+   * - DR8
+     - CI time has no margin.
+     - medium
+     - Trim groups as kit devices with m = 2^i, offsets by bisection in one transient, shorter
+       staircase.
+     - see R3-8.
+   * - DR9
+     - Start-up bench misses ss_cold and a start-up that never releases.
+     - high
+     - tcross from the ramp itself; measured against a separate running-state run.
+     - rows bias_startup, startup_released, bias_running.
+   * - R2-1
+     - Trim set at one temperature, used at another.
+     - high
+     - See R3-3.
+     - row trim_temperature_hold.
+   * - R2-2
+     - Calibration before the bias has settled.
+     - high
+     - 40-cycle wait after RST_N; benches ramp the supply and release RST_N at 1.08 V.
+     - row calibration_time; cal and staircase benches.
+   * - R2-3
+     - The gated SNDR leaves out the sampler's tracking distortion.
+     - medium
+     - The model's sndr_db includes the TG's tracking lag; the figure without it beside it.
+     - not built yet: the model (pending key model).
+   * - R2-4
+     - A bias that never starts passes the start-up row.
+     - high
+     - Reference from a separate running-state run, held by a row.
+     - row bias_running.
+   * - R3-1
+     - Trim current not settled when the search decides.
+     - high
+     - TRIM_R31
+     - row trim_settled.
+   * - R3-2
+     - The cal bench measures offset_after while the trim current moves; the startup bench
+       loads the bias with mirrors only.
+     - medium
+     - TRIM_R32
+     - cal bench (offsets and unit current printed); row bias_startup.
+   * - R3-3
+     - The trim step follows kT/q.
+     - high
+     - TRIM_R33
+     - row trim_temperature_hold; stretch row trim_range.
+   * - R3-4
+     - The sampler bench loads vtop and vdum with a stand-in comparator.
+     - high
+     - SMP_R34
+     - rows vtop_charge_kept, vtop_ceiling; sampler bench dac_settle_ns.
+   * - R3-5
+     - Codes low at ff_hot; a 1 LSB row cannot tell a 0.7 LSB offset from a good converter.
+     - high
+     - SMP_R35 New row staircase_exact from the same staircase run.
+     - row staircase_exact.
+   * - R3-6
+     - The comparator bench held its inputs through 200 Ohm from ideal sources; no figure of
+       the memory of the previous large trial.
+     - high
+     - The bench drives the core as the converter does (inputs floating on 2.4 pF, trials by
+       bottom-plate steps) and prints memory_mv, gain_per_mv and drift_mv. With the inputs
+       floating the memory was already small (0.06 mV at ss_cold); it grew to millivolts
+       once stage 2's outputs carried the noise-limiting capacitance that the noise budget
+       needed, so both stages are now equalised by phi_eq while the DAC settles.
+     - row comparator_memory.
+   * - R3-7
+     - Controller: wait counter of 6 bits; majority vote pessimistic on unknowns; first
+       conversion one settling cycle short; RST_N has no glitch filter.
+     - medium
+     - Counter sized from the parameters; majority v1 v2 | v1 d | v2 d; first sampling edge
+       SETTLE_CYCLES edges after the half step; the pin table says RST_N has no filter.
+     - ``make rtltest``: tests/rtl/run_ctrl.sh (wait of 70, an unknown third vote, the first
+       decision's settling, the enable schedule, a garbled case that must fail).
+   * - R3-8
+     - CI time 38 to 40 minutes on 8 cores; too long for 2 cores.
+     - medium
+     - CI_R38
+     - CI run's per-bench times (README).
+   * - R3-9
+     - d_cosim benches fail under a capitalised run folder (ngspice lowercases sim_args).
+     - medium
+     - The compiled controller is named relative to the run folder.
+     - python/tests/test_run.py runs a d_cosim deck from a capitalised folder.
+   * - R3-10
+     - The comparator is clocked in every cycle, and balanced decisions stop the benches.
+     - high
+     - cmp_en from the controller, one cycle ahead, gates both phases through two latches in
+       clkgen; the comparator's noise, estimated from .noise, injected as a seeded source in
+       the converter benches; each run prints the setting it ran through on.
+     - rows phases_gated, first_setting_staircase, first_setting_cal; supply_current.
