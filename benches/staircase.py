@@ -100,7 +100,7 @@ def body():
     lines += ["xdut vdda 0 vref vin clk " + " ".join(drv) + " dcmp tulsar"]
     lines += [f"* comparator noise: {vn * 1e6:.1f} uV rms at the input (.noise estimate, preamplifier gain "
               f"{gain:.2f}), as {i_rms * 1e9:.3f} nA rms into ldp, a new value 1 ns after each rising CLK edge",
-              noise.trrandom_source("inz", "0", "xdut.xcmp.ldp", 0.0, i_rms, T_EDGE0 + 1e-9, TCLK)]
+              noise.trrandom_source("inz", "0", "xdut.xcmp.ldp", i_rms, T_EDGE0 + 1e-9, TCLK)]
     meas = ["treset", "tcal"] + [f"ts{k}" for k in range(1, n + 1)] + [f"td{k}" for k in range(1, n + 1)]
     meas += [f"b{k}_{j}" for k in range(1, n + 1) for j in range(10)] + ["idd", "iref"]
     save = ["v(rst_n)", "v(cal)", "v(btrk)", "v(drdy)", "i(vvdda)", "i(vvref)"] + [f"v({x})" for x in obits]

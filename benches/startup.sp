@@ -1,8 +1,11 @@
 startup: bias start-up on a 10 us supply ramp, against the same bias placed in its running state
 * Hand-written bench. VDDA ramps 0 -> vdd in 10 us through 10 Ohm. The bias is loaded by one
-* NMOS mirror (w=1u l=2u on vbn) and one PMOS mirror (w=4u l=2u on vbp), each into 500 kOhm (about half the supply across the mirror at 1 uA),
-* and by ten more gates of each kind standing for the comparator's mirrors (channel on, drain
-* and source at the rail: gate capacitance only).
+* NMOS mirror (w=1u l=2u on vbn) and one PMOS mirror (w=4u l=2u on vbp), each into 500 kOhm (about
+* half the supply across the mirror at 1 uA), and by the gates that it drives in the macro, with
+* their channels on and drain and source at the rail (gate capacitance at its largest):
+*   vbn: comparator_core's stage-1 tail XMT (24 x 1u/2u) and trim_dac's replica tail XRT (6 x 1u/2u)
+*   vbp: comparator_core's stage-2 bias XM14 (3 x 4u/2u)
+* (the bias's own cells carry the lines' estimated wire loads).
 * tcross = 10 us x 1.08 / vdd is computed from the PWL's top (its source node), not from a
 * crossing of v(vdda), so it also holds at ss_cold where vdd = 1.08 V.
 * Iref comes from a separate operating point of the same circuit at the full supply, with
@@ -15,27 +18,10 @@ XMLN dn vbn 0 0 sg13_lv_nmos w=1u l=2u
 RLN vdda dn 500k
 XMLP dp vbp vdda vdda sg13_lv_pmos w=4u l=2u
 RLP dp 0 500k
-* ten further mirror gates on each line (comparator loads)
-XGN1 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN2 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN3 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN4 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN5 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN6 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN7 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN8 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN9 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGN10 0 vbn 0 0 sg13_lv_nmos w=1u l=2u
-XGP1 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP2 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP3 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP4 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP5 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP6 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP7 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP8 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP9 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
-XGP10 vdda vbp vdda vdda sg13_lv_pmos w=4u l=2u
+* the macro's gates on vbn and vbp (comparator_core, trim_dac), same devices as there
+XGMT 0 vbn 0 0 sg13_lv_nmos w=24u l=2u ng=24
+XGRT 0 vbn 0 0 sg13_lv_nmos w=6u l=2u ng=6
+XGM14 vdda vbp vdda vdda sg13_lv_pmos w=12u l=2u ng=3
 .nodeset v(vbn)=0.35 v(vbp)=0.75
 .control
 save v(vsup) v(vdda) v(dn) v(dp) v(vbn) v(vbp) @n.xbias.xms.nsg13_lv_nmos[ids] @n.xbias.xm1.nsg13_lv_nmos[ids] i(vsup)

@@ -152,3 +152,74 @@ class Reach(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Settled(unittest.TestCase):
+    def test_known(self):
+        # 51 nA against a final 50 nA: 2 %; 49 nA: 2 % as well (the distance, either side)
+        self.assertAlmostEqual(f.settled_pct(51e-9, 50e-9), 2.0)
+        self.assertAlmostEqual(f.settled_pct(49e-9, 50e-9), 2.0)
+        # swapped arguments read against the other current: catches a swap
+        self.assertAlmostEqual(f.settled_pct(50e-9, 25e-9), 100.0)
+        self.assertAlmostEqual(f.settled_pct(25e-9, 50e-9), 50.0)
+
+    def test_garbled(self):
+        for bad in ((None, 1e-9), (1e-9, "x"), (1e-9, float("nan"))):
+            with self.assertRaises(f.MeasurementError):
+                f.settled_pct(*bad)
+        # a bias that never started has no final current
+        with self.assertRaises(f.MeasurementError):
+            f.settled_pct(1e-9, 0.0)
+        with self.assertRaises(f.MeasurementError):
+            f.settled_pct(1e-9, -1e-9)
+
+
+class TrimCode(unittest.TestCase):
+    def test_known(self):
+        self.assertEqual(f.trim_code("63"), 63)
+        self.assertEqual(f.trim_code("6.400000e+01"), 64)
+        self.assertEqual(f.trim_code(0), 0)
+        self.assertEqual(f.trim_code(127), 127)
+
+    def test_garbled(self):
+        for bad in ("", None, "x", 63.5, -1, 128, float("inf")):
+            with self.assertRaises(f.MeasurementError):
+                f.trim_code(bad)
+
+
+class BalancedOffset(unittest.TestCase):
+    def test_known(self):
+        self.assertAlmostEqual(f.balanced_offset("-3.5e-4", "1e-6", "40"), -3.5e-4)
+        self.assertAlmostEqual(f.balanced_offset(1.2e-3, -2e-6, 4.0), 1.2e-3)
+
+    def test_not_converged(self):
+        # 20 uV left at the output of a gain of 4: 5 uV at the input, not balanced; the same
+        # 20 uV behind a gain of 40 is 0.5 uV: balanced (catches a residual judged unscaled)
+        with self.assertRaises(f.MeasurementError):
+            f.balanced_offset(1e-3, 2e-5, 4.0)
+        with self.assertRaises(f.MeasurementError):
+            f.balanced_offset(1e-3, -2e-5, 4.0)
+        self.assertAlmostEqual(f.balanced_offset(1e-3, 2e-5, 40.0), 1e-3)
+
+    def test_garbled(self):
+        for bad in ((None, 0, 4), ("", 0, 4), (1e-3, "x", 4), (1e-3, 0, 0), (1e-3, 0, -4), (0.2, 0, 4)):
+            with self.assertRaises(f.MeasurementError):
+                f.balanced_offset(*bad)
+
+
+class TrimStep(unittest.TestCase):
+    def test_known(self):
+        # codes 55 and 71 at -2.24 mV and +2.24 mV: 0.28 mV a step
+        self.assertAlmostEqual(f.trim_step(-0.00224, 0.00224, 16), 0.00028)
+        self.assertAlmostEqual(f.trim_step(-0.010, 0.0254, 127), 0.0354 / 127)
+
+    def test_wrong_way(self):
+        with self.assertRaises(f.MeasurementError):
+            f.trim_step(0.00224, -0.00224, 16)
+        with self.assertRaises(f.MeasurementError):
+            f.trim_step(0.001, 0.001, 16)
+
+    def test_garbled(self):
+        for bad in ((None, 0.01, 16), (0.0, 0.01, 0), (0.0, 0.01, 2.5), (0.0, "x", 16)):
+            with self.assertRaises(f.MeasurementError):
+                f.trim_step(*bad)

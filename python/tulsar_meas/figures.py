@@ -169,3 +169,60 @@ def trim_reach(off_low, off_high, off_mid):
     if lo * hi >= 0:
         raise MeasurementError(f"trim ends on one side of mid code: {lo:+.6f}, {hi:+.6f} V")
     return min(abs(lo), abs(hi))
+
+
+def settled_pct(i_at, i_final):
+    """How far a current stood from its final value, in percent: 100 |i_at - i_final| / i_final.
+
+    The final current must be positive: a bias that never started has no final value to settle to.
+    """
+    i_at = _finite(i_at, "current")
+    i_final = _finite(i_final, "final current")
+    if i_final <= 0:
+        raise MeasurementError(f"final current must be positive: {i_final}")
+    return 100.0 * abs(i_at - i_final) / i_final
+
+
+def trim_code(x):
+    """A 7-bit trim code as a bench printed it (an integer 0..127, possibly as a float)."""
+    v = _finite(x, "trim code")
+    if v != int(v) or not 0 <= v <= 127:
+        raise MeasurementError(f"not a 7-bit trim code: {x!r}")
+    return int(v)
+
+
+def balanced_offset(vos, residual, gain):
+    """Offset found by a secant search of the input at which the preamplifier balances.
+
+    vos: the input difference found (V); residual: the preamplifier's differential output left
+    there (V); gain: its small-signal gain at the search's start (output over input, positive).
+    The search must have converged: a residual worth more than 1 uV at the input is refused, as
+    is an offset larger than 100 mV, which no search of this trim could return.
+    """
+    vos = _finite(vos, "offset")
+    residual = _finite(residual, "residual")
+    gain = _finite(gain, "gain")
+    if gain <= 0:
+        raise MeasurementError(f"preamplifier gain must be positive: {gain}")
+    if abs(residual / gain) > 1e-6:
+        raise MeasurementError(f"offset search not converged: {residual / gain:+.3e} V at the input "
+                               f"left at {vos:+.6e} V")
+    if abs(vos) > 0.1:
+        raise MeasurementError(f"offset beyond 100 mV: {vos:+.6f} V")
+    return vos
+
+
+def trim_step(off_lo, off_hi, n_codes):
+    """Trim step from the offsets at two codes n_codes apart: (off_hi - off_lo) / n_codes.
+
+    Raising the code raises the offset (inp - inn at the threshold), so the step is positive; a
+    trim whose codes read the wrong way round, or equal, is refused.
+    """
+    lo = _finite(off_lo, "offset at the lower code")
+    hi = _finite(off_hi, "offset at the higher code")
+    n = _finite(n_codes, "codes apart")
+    if n <= 0 or n != int(n):
+        raise MeasurementError(f"codes apart must be a positive whole number: {n_codes!r}")
+    if hi <= lo:
+        raise MeasurementError(f"offset at the higher code ({hi:+.6f} V) not above the lower ({lo:+.6f} V)")
+    return (hi - lo) / n

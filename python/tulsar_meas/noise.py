@@ -102,9 +102,10 @@ def input_noise_v(d, name="cmpnoise"):
     return parse(text)
 
 
-def trrandom_source(name, node_p, node_n, vdc, sigma, t_first, tclk):
-    """A seeded Gaussian source of rms sigma, held one clock cycle and changing at t_first +
-    k tclk (trrandom repeats with the run's seed; trnoise does not)."""
-    if not (sigma >= 0 and math.isfinite(sigma)):
+def trrandom_source(name, node_p, node_n, sigma, t_first, tclk):
+    """A seeded zero-mean Gaussian source of rms sigma, held one clock cycle and changing at
+    t_first + k tclk (trrandom repeats with the run's seed; trnoise does not). It has no DC
+    part: a level goes in a separate source in series (trrandom's mean would add to it)."""
+    if not (isinstance(sigma, (int, float)) and math.isfinite(sigma) and sigma >= 0):
         raise run.BenchError(f"noise source {name}: rms {sigma!r} is not a number >= 0")
-    return f"{name} {node_p} {node_n} dc {vdc} trrandom(2 {tclk:.6e} {t_first:.6e} {sigma:.6e} {vdc})"
+    return f"{name} {node_p} {node_n} dc 0 trrandom(2 {tclk:.6e} {t_first:.6e} {sigma:.6e} 0)"
