@@ -1,4 +1,4 @@
-tulsar sampler bench: sampler + cdac + vcm, tracking, MSB trial, leakage, vcm step
+tulsar sampler bench: sampler + cdac + vcm loaded by the comparator; conversions, leakage, vcm step
 * Plain ngspice deck, run by the sign-off (it supplies models, .temp, .param vdd and vref, and
 * the leaf cells). Hand-written.
 *
@@ -6,25 +6,42 @@ tulsar sampler bench: sampler + cdac + vcm, tracking, MSB trial, leakage, vcm st
 *  1. DC sweep of VIN 0..1 V (21 points) on a copy of the tracking path (a second sampler and
 *     one dac_sw, tracking, the plate node reachable from the bench), 10 uA pushed into the
 *     plate: Ron of the input TG plus the bus leg = (v(bpr) - v(vinr)) / 10 uA.
-*  2. One transient, 1.32 us, three conversions' worth of switching, each with the MSB trial only
-*     (d9 = 1, the other bits 0), gates driven in the causal order: top_on falls at ts, in_on at
-*     ts + 0.5 ns, dac_en rises at ts + 1 ns; 62.5 ns later dac_en falls and 0.5 ns after that
-*     top_on and in_on rise (tracking, 375 ns).
-*       cycle 1: VIN 0 -> 1.0 V at 5 ns (full-scale step), sampled at ts1 = 380 ns
-*       cycle 2: VIN 1.0 -> 0 V when tracking starts, sampled at ts2 = 818 ns
-*       cycle 3: VIN stays 0; 10 ns before ts3 = 1256 ns, a 0.25 V step through 2.4 pF and
-*                1 kOhm draws 0.6 pC from vcm (the array's draw for a quarter-scale step)
+*  2. One transient, 3.38 us: three conversions of 10 cycles (625 ns) after 375 ns of tracking,
+*     as in the converter. CLK 16 MHz; each sampling edge 0.5 ns after a rising CLK edge, the
+*     gates in the causal order: top_on falls at ts, in_on at ts + 0.5 ns, dac_en rises at
+*     ts + 1 ns; 625 ns later dac_en falls and 0.5 ns after that top_on and in_on rise. Each
+*     conversion starts with the MSB trial (d9 = 1, the other bits 0), and some hold it:
+*       conversion 1: VIN 0 -> 1.0 V at 5 ns (full-scale step), sampled at ts1 = 380 ns; the
+*                     MSB trial in cycle 0, then code 1023 (the one nearest the input), as at
+*                     the end of a conversion
+*       conversion 2: VIN 1.0 -> 0 V when tracking starts, sampled at ts2 = 1380 ns; the MSB
+*                     trial in cycles 0 to 5, then code 0
+*       conversion 3: VIN 0 -> 1.0 V when tracking starts, sampled at ts3 = 2380 ns; 10 ns
+*                     before ts3 a 0.25 V step through 2.4 pF and 1 kOhm draws 0.6 pC from vcm
+*                     (the array's draw for a quarter-scale step); the MSB trial throughout
+*     A held MSB trial is the extreme vtop for the longest of a conversion's trials; its drift is
+*     read one whole cycle apart at the same clock phase once the comparator's own nodes have
+*     settled (they pull vtop through the input pair's gate by a few tenths of a mV a cycle in
+*     the trial's first cycles, decaying by about 3x a cycle: a displacement that returns, not
+*     a loss).
+*     vtop and vdum carry the comparator (spice/comparator.spice: core and trim DAC, trim code
+*     63 with hs = 1) with its bias block, clocked by the transistor clkgen
+*     (cmp_en as the controller drives it): stage 2 amplifies while CLK is high, the latch
+*     regenerates while it is low (stages 1 and 2 equalised through phi_eq early in each
+*     amplify phase), in the ten cycles of each conversion. clkgen's sampling outputs are
+*     loaded by capacitors; the bench drives the sampler's and the DAC's control inputs itself.
 * Figures (in this order): ron_max_kohm ron_min_kohm ron_spread_kohm dtau_ns settle_err_lsb
-* vtop_min_v vtop_max_v q_lost_fc dac_settle_ns i_vcm_ua dvcm_err_mv. Definitions beside each.
+* settle_move_lsb vtop_min_v vtop_max_v q_lost_fc vdiff_drift_lsb alpha_top code_offset_lsb
+* dac_settle_ns msb_settle_ns i_vcm_ua dvcm_err_mv. Definitions beside each.
 *
 * Every bench source drives through a resistor; edges 0.15 ns. VIN through the specified
-* 1 kOhm. vtop and vdum carry the comparator's input pair gates as their next-stage load.
+* 1 kOhm.
 
 .param tr=0.15n
 .param t0=5n
-.param ts1=380n te1=442.5n
-.param ts2=818n te2=880.5n
-.param ts3=1256n te3=1318.5n
+.param ts1=380n te1=1005n
+.param ts2=1380n te2=2005n
+.param ts3=2380n te3=3005n
 
 * ---- supplies and reference ----
 Vdda vdda_s 0 {vdd}
@@ -35,9 +52,23 @@ Rref vref_s vref 10
 Vrefc vrefc_s 0 {vref}
 Rrefc vrefc_s vrefc 10
 
-* ---- input: full-scale step up, then down, through the specified 1 kOhm ----
-Vin vsrc 0 dc 0 PWL(0 0 {t0} 0 {t0+tr} 1.0 {te1+0.5n} 1.0 {te1+0.5n+tr} 0)
+* ---- input: full-scale step up, down, up again, through the specified 1 kOhm ----
+Vin vsrc 0 dc 0 PWL(0 0 {t0} 0 {t0+tr} 1.0 {te1+0.5n} 1.0 {te1+0.5n+tr} 0
++ {te2+0.5n} 0 {te2+0.5n+tr} 1.0)
 Rin vsrc vin 1k
+
+* ---- clock: rising edges 0.5 ns before each sampling edge (ts = 380 ns + k x 62.5 ns) ----
+Vclk clk_s 0 PULSE(0 {vdd} 4.5n 0.2n 0.2n 31.05n 62.5n)
+Rclk clk_s clk 50
+* cmp_en as the controller drives it, one cycle ahead and 1 ns after a rising CLK edge: high
+* from the cycle before each sampling edge for ten cycles, so the sampling edge's cycle and the
+* nine after it are clocked and the tracking cycles idle (no decision on shorted inputs);
+* trk held high (the bench drives the sampling edge itself)
+Vcen cmp_en_s 0 PWL(0 0 {ts1-62n} 0 {ts1-62n+tr} {vdd} {ts1+563n} {vdd} {ts1+563n+tr} 0
++ {ts2-62n} 0 {ts2-62n+tr} {vdd} {ts2+563n} {vdd} {ts2+563n+tr} 0
++ {ts3-62n} 0 {ts3-62n+tr} {vdd} {ts3+563n} {vdd} {ts3+563n+tr} 0)
+Rcen cmp_en_s cmp_en 200
+Rtrk trk vdda 10k
 
 * ---- controls: causal order at each sampling edge ----
 Vtop top_on_s 0 PWL(0 {vdd} {ts1} {vdd} {ts1+tr} 0 {te1+0.5n} 0 {te1+0.5n+tr} {vdd}
@@ -64,24 +95,38 @@ Rinon in_on_s in_on 200
 Rinonb in_onb_s in_onb 200
 Rden dac_en_s dac_en 200
 Rdenb dac_enb_s dac_enb 200
-* MSB trial code: d9 = 1, d8..d0 = 0 (each through its own resistor)
-Vdhi dhi 0 {vdd}
-Vdlo dlo 0 0
-Rd9 dhi d9 1k
-Rd8 dlo d8 1k
-Rd7 dlo d7 1k
-Rd6 dlo d6 1k
-Rd5 dlo d5 1k
-Rd4 dlo d4 1k
-Rd3 dlo d3 1k
-Rd2 dlo d2 1k
-Rd1 dlo d1 1k
-Rd0 dlo d0 1k
+* ---- code: the MSB trial, then the code nearest the input; bits change 1 ns after the rising
+*      CLK edge, each through its own resistor ----
+* d9: 1 through conversion 1 (trial, then 1023), in cycles 0 to 5 of conversion 2, and through
+* conversion 3
+Vd9 d9_s 0 PWL(0 {vdd} {ts2+375.5n} {vdd} {ts2+375.5n+tr} 0 {te2+10n} 0 {te2+10n+tr} {vdd})
+* d8..d0: 0 in every MSB trial, 1 from cycle 1 of conversion 1 (code 1023) to its end
+Vdl dl_s 0 PWL(0 0 {ts1+63n} 0 {ts1+63n+tr} {vdd} {te1+10n} {vdd} {te1+10n+tr} 0)
+Rd9 d9_s d9 1k
+Rd8 dl_s d8 1k
+Rd7 dl_s d7 1k
+Rd6 dl_s d6 1k
+Rd5 dl_s d5 1k
+Rd4 dl_s d4 1k
+Rd3 dl_s d3 1k
+Rd2 dl_s d2 1k
+Rd1 dl_s d1 1k
+Rd0 dl_s d0 1k
 
 * ---- vcm disturbance for the DR3 case: 0.25 V x 2.4 pF drawn through 1 kOhm ----
 Vkick kick_s 0 PWL(0 0.25 {ts3-10n} 0.25 {ts3-10n+tr} 0)
 Ckick kick_s kick_c 2.4p
 Rkick kick_c vcm 1k
+
+* ---- trim: code 63, hs = 1 (t6 = 0, t5..t0 = 1), each bit through 10 kOhm ----
+Rt6 t6 0 10k
+Rt5 t5 vdda 10k
+Rt4 t4 vdda 10k
+Rt3 t3 vdda 10k
+Rt2 t2 vdda 10k
+Rt1 t1 vdda 10k
+Rt0 t0 vdda 10k
+Rhs hs vdda 10k
 
 * ---- device under test ----
 .include spice/cdac.spice
@@ -101,20 +146,37 @@ Rcmr vcmr_s vcmr 1k
 * 10 uA pushed into the plate; set to 0 before the transient
 Itest 0 bpr dc 10u
 Crt bpr 0 1p
-* next stage: the comparator's stage-1 NMOS pair (W 10 um, L 1 um each) with a resistive tail
-* (~20 uA at vcm) and resistive loads, so its gates load vtop and vdum as in the macro
-XMld1 dl1 vtop tail 0 sg13_lv_nmos w=10u l=1u ng=2
-XMld2 dl2 vdum tail 0 sg13_lv_nmos w=10u l=1u ng=2
-Rld1 vdda dl1 20k
-Rld2 vdda dl2 20k
-Rtail tail 0 10k
+* ---- next stage: the comparator as in the macro (inp = vdum, inn = vtop), with its bias and
+*      phases from the transistor clkgen; its outputs drive the controller's input (~5 fF) ----
+.include spice/comparator.spice
+Xbias vdda 0 vbn vbp bias
+Xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb ctop_on ctop_onb
++ cin_on cin_onb cdac_en cdac_enb clkgen
+Cc1 ctop_on 0 60f
+Cc2 ctop_onb 0 60f
+Cc3 cin_on 0 100f
+Cc4 cin_onb 0 100f
+Cc5 cdac_en 0 100f
+Cc6 cdac_enb 0 100f
+Xcmp vdda 0 0 vref vdum vtop vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb
++ t6 t5 t4 t3 t2 t1 t0 hs dcmp dcmpb comparator
+Cdc1 dcmp 0 5f
+Cdc2 dcmpb 0 5f
+* the SR latch starts at dcmp = 0 (a known state), by .nodeset as in the comparator bench; the
+* bias, stage 1 and the top plates start near their running state (without these the operating
+* point failed at ss_cold: gmin and source stepping both gave up)
+.nodeset v(xcmp.xcore.q)=0 v(xcmp.xcore.qb)={vdd} v(vbn)=0.6 v(vbp)=0.5
++ v(xcmp.xcore.tail)=0.2 v(xcmp.xcore.ldp)=0.6 v(xcmp.xcore.ldn)=0.6
++ v(vcm)=0.58 v(vtop)=0.58 v(vdum)=0.58
 
 * vlsb (the LSB array's top-plate node) has no DC path by design; at ss_cold the operating
-* point fails without one. 1e13 Ohm from each node to ground: 0.1 pA at 1 V, under 1e-5 fC in
-* a 62.5 ns cycle, far below the q_lost_fc it must not mask.
-.options rshunt=1e13
+* point fails without one. 1e12 Ohm from each node to ground: 1 pA at 1 V, under 1e-4 fC in a
+* 62.5 ns cycle, far below the q_lost_fc it must not mask. (1e13 Ohm left the operating point
+* failing at ss_cold once the comparator and its bias were on vtop and vdum.)
+.options rshunt=1e12
 .csparam vddc={vdd}
-.save v(vsrc) v(vin) v(bus) v(vtop) v(vdum) v(vcm) v(dac_en)
+.csparam vref_cs={vref}
+.save v(vsrc) v(vin) v(bus) v(vtop) v(vdum) v(vcm) v(dac_en) v(clk) v(d9) v(d8)
 + v(bpr) v(vinr) v(xdac.xarr.vlsb) v(xdac.bp9) v(xdac.bp8) v(xdac.bp7) v(xdac.bp6) v(xdac.bp5) v(xdac.bp4) v(xdac.bp3) v(xdac.bp2) v(xdac.bp1) v(xdac.bp0) v(xdac.bpt) i(vrefc)
 
 .control
@@ -136,25 +198,32 @@ echo "dtau_ns = $&dtau_ns"
 alter itest dc=0
 
 * ---------- 2. transient ----------
-tran 0.1n 1320n 0 1n
+tran 0.1n 3380n 0 1n
 let lsb = 1.0/1024
-let ts1 = 380n
-let ts2 = 818n
-let ts3 = 1256n
 let vhalf = 0.5*vddc
+let vdiff = v(vtop) - v(vdum)
 
 * settle_err_lsb: at each sampling edge (VIN after a full-scale step, 375 ns of tracking),
 * the largest |plate - VIN source| over the 11 plates plus |vtop - vdum|, in LSB; worst of
-* the up and down steps (cycles 1 and 2). An upper bound on the sampled level's error; it
+* the up and down steps (conversions 1 and 2). An upper bound on the sampled level's error; it
 * includes the static offset of the switches' gate tunnelling current through the 1 kOhm.
+* settle_move_lsb tells the two apart: the largest change of any plate's error over the last
+* 50 ns before the edge (a static offset does not move; a settling error still does, by at
+* least e^(-50/tau) - 1 of itself), worst of the two edges. It also holds vcm's own recovery,
+* whose slope draws current through the array and the 1 kOhm.
 let serr = 0
-foreach tsx 380n 818n
+let smove = 0
+foreach tsx 380n 1380n
+  let tpx = $tsx - 50n
   meas tran m_vs_x find v(vsrc) at=$tsx
   let emax = 0
   foreach nd xdac.bp9 xdac.bp8 xdac.bp7 xdac.bp6 xdac.bp5 xdac.bp4 xdac.bp3 xdac.bp2 xdac.bp1 xdac.bp0 xdac.bpt
     meas tran m_vp_x find v($nd) at=$tsx
+    meas tran m_vq_x find v($nd) at=$&tpx
     let ex = abs(m_vp_x - m_vs_x)
     let emax = (ex gt emax)*ex + (ex le emax)*emax
+    let mx = abs(m_vp_x - m_vq_x) / lsb
+    let smove = (mx gt smove)*mx + (mx le smove)*smove
   end
   meas tran m_vt_x find v(vtop) at=$tsx
   meas tran m_vd_x find v(vdum) at=$tsx
@@ -162,58 +231,111 @@ foreach tsx 380n 818n
   let serr = (e gt serr)*e + (e le serr)*serr
 end
 echo "settle_err_lsb = $&serr"
+echo "settle_move_lsb = $&smove"
 
-* vtop_min_v, vtop_max_v: vtop's extremes through the MSB trial, VIN = 1.0 V (cycle 1) and
-* 0 V (cycle 2), from the top switches' opening to the end of the trial, switching
-* transients included.
+* vtop_min_v, vtop_max_v: vtop's extremes through the MSB trial, VIN = 1.0 V (conversion 1,
+* cycle 0) and 0 V (conversion 2, cycles 0 to 5), from the top switches' opening to the trial's
+* end, switching transients included.
 meas tran m_vmin1 min v(vtop) from=380.2n to=442.4n
 meas tran m_vmax1 max v(vtop) from=380.2n to=442.4n
-meas tran m_vmin2 min v(vtop) from=818.2n to=880.4n
-meas tran m_vmax2 max v(vtop) from=818.2n to=880.4n
+meas tran m_vmin2 min v(vtop) from=1380.2n to=1755n
+meas tran m_vmax2 max v(vtop) from=1380.2n to=1755n
 let vtop_min_v = (m_vmin1 lt m_vmin2)*m_vmin1 + (m_vmin1 ge m_vmin2)*m_vmin2
 let vtop_max_v = (m_vmax1 gt m_vmax2)*m_vmax1 + (m_vmax1 le m_vmax2)*m_vmax2
 echo "vtop_min_v = $&vtop_min_v"
 echo "vtop_max_v = $&vtop_max_v"
 
-* q_lost_fc: vtop's drift with the top switches off, from 15 ns after the trial's dac_en edge
-* (settled) to the cycle's end, scaled to the whole 62.5 ns cycle, x 2.4 pF; worst of VIN 1.0
-* and 0 V.
-meas tran m_qa1 find v(vtop) at=396n
-meas tran m_qb1 find v(vtop) at=442n
-meas tran m_qa2 find v(vtop) at=834n
-meas tran m_qb2 find v(vtop) at=880n
-let q1 = abs(m_qb1 - m_qa1) * 62.5/46 * 2.4p / 1f
-let q2 = abs(m_qb2 - m_qa2) * 62.5/46 * 2.4p / 1f
+* q_lost_fc: vtop's drift with the top switches off in the MSB trial over one whole cycle, from
+* the decision of cycle 4 to that of cycle 5 (each 0.75 ns before its falling CLK edge, so the
+* comparator's nodes, which couple to vtop through the input pair's gate, are in the same
+* state at both and have settled), x 2.4 pF; worst of VIN 1.0 (conversion 3; its vcm step
+* is long over by then) and 0 V (conversion 2).
+meas tran m_qa1 find v(vtop) at=2660n
+meas tran m_qb1 find v(vtop) at=2722.5n
+meas tran m_qa2 find v(vtop) at=1660n
+meas tran m_qb2 find v(vtop) at=1722.5n
+let q1 = abs(m_qb1 - m_qa1) * 2.4p / 1f
+let q2 = abs(m_qb2 - m_qa2) * 2.4p / 1f
 let q_lost_fc = (q1 gt q2)*q1 + (q1 le q2)*q2
 echo "q_lost_fc = $&q_lost_fc"
 
-* dac_settle_ns: from dac_en's 50% crossing at the trial's start to the last time vtop is
-* farther than 0.25 LSB from its value 45 ns later; worst of cycles 1 and 2.
-meas tran m_ten1 when v(dac_en)=$&vhalf rise=1
-meas tran m_ten2 when v(dac_en)=$&vhalf rise=2
-meas tran m_vf1 find v(vtop) at=426n
-meas tran m_vf2 find v(vtop) at=864n
-let dv1 = abs(v(vtop) - m_vf1)
-let dv2 = abs(v(vtop) - m_vf2)
-meas tran m_tl1 when dv1=0.25*lsb fall=last from=381n to=426n
-meas tran m_tl2 when dv2=0.25*lsb fall=last from=819n to=864n
+* vdiff_drift_lsb: the drift of vtop - vdum (what the comparator compares) with the code held
+* at the one nearest the input, from the first decision on that code to the last (cycle 9),
+* each 0.75 ns before its falling CLK edge: cycles 1 to 9 in conversion 1, 6 to 9 in
+* conversion 2, scaled to the nine cycles between a conversion's first and last decisions;
+* signed, the larger magnitude of the two
+meas tran m_da1 find vdiff at=472.5n
+meas tran m_db1 find vdiff at=972.5n
+meas tran m_da2 find vdiff at=1785n
+meas tran m_db2 find vdiff at=1972.5n
+let dd1 = (m_db1 - m_da1) * 9/8 / lsb
+let dd2 = (m_db2 - m_da2) * 9/3 / lsb
+let vdiff_drift_lsb = (abs(dd1) ge abs(dd2))*dd1 + (abs(dd1) lt abs(dd2))*dd2
+echo "vdiff_drift_lsb = $&vdiff_drift_lsb"
+
+* code_offset_lsb: the shift of the converter's reading that the sampled and held charge
+* predicts, at the last decision of conversions 1 and 2 (cycle 9, 0.75 ns before its falling
+* CLK edge). The comparator decides on vtop - vdum, which ideally is alpha (code - 1024 VIN) LSB:
+* code 1023 at VIN = 1.0 V gives -alpha LSB, code 0 at VIN = 0 gives 0. alpha is the top plate's
+* attenuation by its own parasitics (wires, the bridge's bottom plate, the comparator's input
+* gate), read from conversion 2: the MSB trial's vtop - vdum (cycle 5) less that at code 0
+* (cycle 9), over its ideal 0.5 vref. A vtop - vdum above the ideal reads as a lower input:
+* code_offset_lsb = -(vtop - vdum - ideal) / (alpha LSB), negative for codes low; signed, the
+* larger magnitude of the two. alpha_top is printed beside it.
+meas tran m_ms2 find vdiff at=1722.5n
+let alpha_top = (m_ms2 - m_db2) / (0.5 * vref_cs)
+echo "alpha_top = $&alpha_top"
+let co1 = -(m_db1 / (alpha_top * lsb) + 1)
+let co2 = -(m_db2 / (alpha_top * lsb))
+let code_offset_lsb = (abs(co1) ge abs(co2))*co1 + (abs(co1) lt abs(co2))*co2
+echo "code_offset_lsb = $&code_offset_lsb"
+
+* dac_settle_ns: the DAC's settling on a trial that ends near balance, where a quarter LSB
+* decides: from the code's change (the bits' 50% crossing) to the last time vtop - vdum is
+* farther than 0.25 LSB from its value at that cycle's decision (0.75 ns before the falling CLK
+* edge); worst of conversion 1's cycle 1 (MSB trial -> 1023 at VIN = 1.0 V, vtop from 0.16 V
+* up to vdum) and conversion 2's cycle 6 (MSB trial -> 0 at VIN = 0, vtop from 1.0 V down).
+* In the MSB trial itself (0.43 V from balance) vtop keeps moving by a few mV for some 20 ns
+* after the plates have settled, as the comparator's own unbalanced nodes pull it through the
+* input pair's gate: no quarter LSB is decided there, so dac_settle_ns does not time it;
+* msb_settle_ns prints it (dac_en's 50% crossing to the last time vtop is farther than 0.25 LSB
+* from its value at the MSB decision, worst of conversions 1 and 2).
+meas tran m_ten1 when v(d8)=$&vhalf rise=1
+meas tran m_ten2 when v(d9)=$&vhalf fall=1
+meas tran m_vf1 find vdiff at=472.5n
+meas tran m_vf2 find vdiff at=1785n
+let dv1 = abs(vdiff - m_vf1)
+let dv2 = abs(vdiff - m_vf2)
+meas tran m_tl1 when dv1=0.25*lsb fall=last from=443n to=472.5n
+meas tran m_tl2 when dv2=0.25*lsb fall=last from=1755.5n to=1785n
 let ds1 = (m_tl1 - m_ten1) / 1n
 let ds2 = (m_tl2 - m_ten2) / 1n
 let dac_settle_ns = (ds1 gt ds2)*ds1 + (ds1 le ds2)*ds2
 echo "dac_settle_ns = $&dac_settle_ns"
+meas tran m_tm1 when v(dac_en)=$&vhalf rise=1
+meas tran m_tm2 when v(dac_en)=$&vhalf rise=2
+meas tran m_vm1 find v(vtop) at=410n
+meas tran m_vm2 find v(vtop) at=1410n
+let dw1 = abs(v(vtop) - m_vm1)
+let dw2 = abs(v(vtop) - m_vm2)
+meas tran m_tw1 when dw1=0.25*lsb fall=last from=381n to=410n
+meas tran m_tw2 when dw2=0.25*lsb fall=last from=1381n to=1410n
+let dm1 = (m_tw1 - m_tm1) / 1n
+let dm2 = (m_tw2 - m_tm2) / 1n
+let msb_settle_ns = (dm1 gt dm2)*dm1 + (dm1 le dm2)*dm2
+echo "msb_settle_ns = $&msb_settle_ns"
 
 * i_vcm_ua: mean current from vref into the vcm divider over the whole transient
-meas tran m_ivcm avg i(vrefc) from=0 to=1320n
+meas tran m_ivcm avg i(vrefc) from=0 to=3380n
 let i_vcm_ua = -m_ivcm / 1u
 echo "i_vcm_ua = $&i_vcm_ua"
 
-* dvcm_err_mv: vtop - vdum late in the MSB trial of cycle 3 (vcm disturbed 10 ns before the
-* edge) minus the same in cycle 2 (same VIN = 0, same trial, vcm quiet)
-meas tran m_dq3t find v(vtop) at=1316n
-meas tran m_dq3d find v(vdum) at=1316n
-meas tran m_dq2t find v(vtop) at=878n
-meas tran m_dq2d find v(vdum) at=878n
-let dvcm_err_mv = ((m_dq3t - m_dq3d) - (m_dq2t - m_dq2d)) / 1m
+* dvcm_err_mv: vtop - vdum late in the MSB trial of conversion 3 (vcm disturbed 10 ns before
+* the edge) minus the same in conversion 1 (same VIN = 1.0 V after the same step 375 ns
+* before the edge, same trial, vcm quiet)
+meas tran m_dq3 find vdiff at=2440n
+meas tran m_dq2 find vdiff at=440n
+let dvcm_err_mv = (m_dq3 - m_dq2) / 1m
 echo "dvcm_err_mv = $&dvcm_err_mv"
 .endc
 .end

@@ -11,9 +11,21 @@
 * lowest Ron spread at ss_cold, and 0.3 um the least gate (swept 0.13 to 1 um, scratch runs).
 *
 * Top TGs vtop -> vcm and vdum -> vcm and the short TG vtop -> vdum, on while top_on = 1. The
-* three are identical, so the charge they release at the sampling edge lands alike on vtop and
-* vdum (the dummy array matches vtop's capacitance); the short makes vtop and vdum one node at
-* the edge, so a moving vcm is common mode (design review DR3).
+* three are identical, so the charge they release at the sampling edge lands nearly alike on
+* vtop and vdum (the dummy array matches vtop's capacitance); the short makes vtop and vdum one
+* node at the edge, so a moving vcm is common mode (design review DR3). Not exactly alike: at
+* the edge vtop's array still reaches the plates, which the source holds only through 1 kOhm,
+* while vdum's dummy goes straight to vssa, so vtop moves more for the same charge.
+*
+* Bus capacitor: the bus and the plates float from the input TG's opening until the drivers
+* take the plates, and the input TG's 1000 um PMOS dumps its channel charge there as it turns
+* off (VIN = 1.0 V: the bus rose 0.38 V at ff_hot, and vtop with it). 9.6 pF of cap_cmim on the
+* bus (80 x 80 um) cuts that lift to 0.16 V, and holds the plates' node at the top switches'
+* opening, so their released charge lands more alike on vtop and vdum (the top switches' share
+* of the code offset 0.1 to 0.15 LSB smaller at ff_hot; 113 x 113 um gained under 0.02 LSB
+* more; scratch runs of the sampler bench). It loads the source while tracking: (1 kOhm + Ron)
+* x ~13 pF ~ 14 ns, over 25 time constants in the 375 ns of tracking (settle_move_lsb under
+* 0.05 at every corner). Its bottom plate (MINUS) is on vssa.
 *
 * Each control input goes through two inverters (polarity kept) so the block loads clkgen with
 * a few fF; the input TG's buffer is the larger and slower one, which only widens the causal
@@ -55,21 +67,25 @@ XMu1p top_onbx top_onb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 XMu2n gt_p top_onbx vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
 XMu2p gt_p top_onbx vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
 
-* ---- top TGs and short switch: W 16/32 um, L = 0.3 um ----
-* Under 1 kOhm at vcm = 0.58 V at ss_cold, so vtop's return to a moving vcm is set mostly by
-* the 1 kOhm source and input TG that the array's current also runs through (DR3 case; 8/16 um
-* gave 1.79 mV there, 16/32 um 1.64 mV, bench runs at tt); the channel charge released at
-* the edge is alike on vtop and vdum, which carry equal capacitance.
-XMtan vtop gt_n vcm vssa sg13_lv_nmos w=16u l=0.3u ng=8
-XMtap vtop gt_p vcm vdda sg13_lv_pmos w=32u l=0.3u ng=16
-XMtbn vdum gt_n vcm vssa sg13_lv_nmos w=16u l=0.3u ng=8
-XMtbp vdum gt_p vcm vdda sg13_lv_pmos w=32u l=0.3u ng=16
-XMtsn vtop gt_n vdum vssa sg13_lv_nmos w=16u l=0.3u ng=8
-XMtsp vtop gt_p vdum vdda sg13_lv_pmos w=32u l=0.3u ng=16
+* ---- top TGs and short switch: W 8/16 um, L = 0.3 um ----
+* Their released charge lands on vtop and vdum nearly, not exactly, alike (header), so the
+* smaller switch leaves the smaller offset: 8/16 um read a code offset 0.07 LSB smaller than
+* 16/32 um at ff_hot with the comparator on vtop and vdum (sampler bench, scratch runs). vtop's
+* return to a moving vcm is set mostly by the 1 kOhm source and input TG that the array's
+* current also runs through (DR3 case: dvcm_err_mv 1.64 at 16/32 um and 1.79 at 8/16 um in the
+* earlier bench at tt; 0.85 in this one, with the bus capacitor, at tt, its case at VIN = 1.0 V).
+XMtan vtop gt_n vcm vssa sg13_lv_nmos w=8u l=0.3u ng=4
+XMtap vtop gt_p vcm vdda sg13_lv_pmos w=16u l=0.3u ng=8
+XMtbn vdum gt_n vcm vssa sg13_lv_nmos w=8u l=0.3u ng=4
+XMtbp vdum gt_p vcm vdda sg13_lv_pmos w=16u l=0.3u ng=8
+XMtsn vtop gt_n vdum vssa sg13_lv_nmos w=8u l=0.3u ng=4
+XMtsp vtop gt_p vdum vdda sg13_lv_pmos w=16u l=0.3u ng=8
 
 * ---- estimated wire loads ----
 * bus: one run along the 11 bottom-plate switches, ~300 um of Metal2
 XCwbus bus vssa cparasitic c=60f
+* ---- bus capacitor (header): 9.6 pF, bottom plate on vssa ----
+XCbus bus vssa cap_cmim w=80u l=80u
 * vtop, vdum: from the array edge to the switches and the comparator inputs, ~50 um each
 XCwtop vtop vssa cparasitic c=10f
 XCwdum vdum vssa cparasitic c=10f

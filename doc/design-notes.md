@@ -24,6 +24,53 @@ current at 40 us of the same run reads 0 % for a bias stuck near zero. Fix: the 
 from a separate run of the same bias placed in its running state, and the project row
 bias_running holds that reference above 0.3 uA (second review, case 4).
 
+## Trim DAC
+
+**Trim current not settled at the first trial.** 153 unit fingers of 0.3 x 40 um (about
+1,840 um2 on vbt) on a 24-finger diode at 1 uA: a static deck on a 2 us supply ramp at ss_cold
+read the unit current 46 % low at the first trial (2.6 us after VDDA crosses 1.08 V). Fix:
+0.3 x 14 um units and a 30-finger diode fed about 1.5 uA by the replica below: -0.0003 % there;
+cal bench trim_settled_pct 0.04 to 0.26 % at tt, ss_cold and ff_hot (two draws each).
+
+**Trim step followed kT/q.** The step rose x1.46 to x1.48 from -40 to 85 C (operating points,
+code 63 -> 64). Cause: gm1 = Id / (n kT/q) stays nearly flat (309 to 321 uS at tt) because the
+beta multiplier's current rises with temperature, while a unit copied from vbn rises with Id.
+A VREF-over-rppd current would follow gm1 only if the beta multiplier ran in weak inversion;
+its pair runs in moderate inversion. Fix: the unit current from a quarter-size replica of the
+input pair on a quarter of its tail, gates VREF/25 (40 mV) apart from an rppd divider: step
+x1.04 to x1.05 over temperature; temphold bench 0.21 mV worst, against 1.36 mV before.
+
+**Replica with the unit diode on its drain.** The first replica sent its difference current
+straight into the unit diode on one drain: vbt sat 15 to 50 mV above the replica's tail, that
+device ran in triode and the step still rose x1.7 over temperature. Fix: both drains on PMOS
+diodes, the difference formed by half copies and an NMOS mirror.
+
+**Replica mismatch spread the step.** With 20 mV across the replica and L = 2 um mirrors,
+Iu/gm1 had 7.6 % sigma over 16 draws (tt). Fix: 40 mV and L = 4 um PMOS: 4.2 % at ss_cold.
+L = 8 um left the replica 0.1 V of Vds at ss, 85 C and the step 9 % low.
+
+**Unit current depends on clock density (open).** It reads about 1 % lower in the cal bench's
+measuring phases than in the search: vbn carries about 12 mV peak to peak of stage-2 switching
+ripple (tt), which the replica's tail rectifies. trim_settled therefore compares the first and
+last search cycles. Decoupling vbn would cut it; not done.
+
+**Noise level counted twice.** A trrandom source given the input's 0.58 V as both its DC value
+and its mean sat near 1.16 V, and every offset phase ended at the top of its range. Fix: the
+noise source is zero-mean (python/tulsar_meas/noise.py), in series with the level's own source.
+
+**Cal bench too slow for CI (open).** 187 to 467 s a draw before; with fewer trial bits in the
+phases (8 / 12 / 9 / 9), a 1 us supply ramp, only the nodes used saved and a 1 ns maximum step,
+117 to 142 s of one core a draw (two draws at each corner, shared machine), against 90 s. A
+profile at tt: 90 % device evaluation; time points 8 % ramp, 17 % wait, 22 % search, 53 %
+phases, about 100 points within 4 ns of every clock edge of a clocked cycle.
+
+**The temperature-hold bench is static.** temphold runs the controller's search and a secant
+offset search on the preamplifier held in its amplify state (one session a draw, about 10 s),
+calibrating at -40 C and measuring at 85 C and the reverse. At tt the code-63 offset reads
+2.672 against 2.688 mV clocked for draw 70001, but 2.185 against 1.388 mV for draw 70002: the
+clocked comparator adds the latch's share, which the static check lacks. The row judges the
+preamplifier's share only; a clocked check would need two d_cosim sessions a direction.
+
 ## Clock generator
 
 **True-to-complement skew.** In the first clkgen a pair's complement lagged its true output,
