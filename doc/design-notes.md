@@ -105,24 +105,54 @@ the PMOS, which leaks about 30 times less, carries mid-scale.
 after a large input step, and 2.4 pF x dvcm/dt through the 1 kOhm offset the sample by 0.2 LSB
 (sampler bench, tt). Fix: 43 pF (8 cap_cmim of 60 x 60 um): about 0.1 LSB.
 
-**vtop above VDDA for about 1 ns at the sampling edge (open).** The sampler bench's vtop_max_v
-reads 1.357 V at tt (1.281 V ss_cold, 1.431 V ff_hot), above the plan's [0.1, 1.06] V. A waveform
-of the tt run (the bench's deck rerun with its nodes written out) shows the cause: once the top
-TGs and then the input TG open, the bus and the bottom plates float; the input TG's PMOS turning
-off lifts them by about 0.34 V, and the bus leg's wide PMOS (400 um at the MSB plate) turning off
-at dac_en lifts them to 1.77 V; vtop follows through the array until the drivers pull the plates
-to vref or ground, about 1 ns later. Settled, vtop stays at 0.145 V (VIN 1.0 V) and 1.039 V
-(VIN 0) at tt, inside the plan's range. The top plate's charge is kept (q_lost_fc 0.099 fC at
-ff_hot is measured after the plates settle; the junction forward bias of 0.1 to 0.2 V lasts
-about 1 ns). Not fixed yet: listed in signoff/pending.
+**vtop above VDDA at the sampling edge (fixed).** The sampler bench read vtop_max_v 1.357 V at
+tt (1.431 V at ff_hot) for about 1 ns. Cause: the bus and the plates floated between the input
+TG's opening and the drivers taking the plates; the input TG's 1000 um PMOS dumped its channel
+charge there (+0.38 V at VIN 1.0 V, ff_hot), each leg's PMOS then lifted its floating plate to
+1.5 V, and vtop followed. Fix: a 9.6 pF cap_cmim on the bus (the lift falls to 0.16 V) and a
+new order in dac_sw, one gate a step: ground driver on, leg NMOS off, leg PMOS off, then the
+vref driver. vtop_max_v 1.021 / 1.023 / 1.020 V at tt / ss_cold / ff_hot (sampler bench).
+
+**Both drivers before the leg (tried, replaced).** Enabling both drivers before the leg opened
+let vref reach the bus through the MSB plate's leg; it lifted the grounded plates and vtop
+reached 1.12 V at VIN 0, ss_cold. Fix: only the ground driver leads the leg.
+
+**Stand-in comparator on vtop and vdum.** With the real 64 um pair (and its trim, bias and
+clkgen phases) on the bench, vtop is pulled through the pair's gate while its unbalanced nodes
+settle: 0.34, 0.13, 0.04 mV in successive cycles of a held MSB trial at ss_cold. A drift read
+within one cycle showed this as 11 to 13 fC "lost", a displacement and not a loss. Fix: the
+drift is read one whole cycle apart after four cycles of a held trial: q_lost_fc 0.074 /
+0.084 / 0.138 fC; vtop - vdum drift over a conversion (vdiff_drift_lsb) -0.005 to -0.008 LSB.
+
+**DAC settling timed on the MSB trial.** With the comparator on vtop, vtop moves a few mV for
+22 to 27 ns after the MSB plates settle: the comparator's large-signal recovery, 0.43 V from
+balance, where nothing is decided. Fix: dac_settle_ns times trials that end near balance (MSB
+trial to code 1023 and to code 0): 1.06 / 4.09 / 0.80 ns; msb_settle_ns printed beside it.
+
+**Operating point at ss_cold with the comparator on the sampler bench.** gmin and source
+stepping failed for the DC sweep. Fix: nodesets on the bias, stage 1 and the top plates, and
+rshunt 1e12 instead of 1e13.
+
+**Less NMOS on the bus (tried, reverted).** Halving the input TG's and the legs' NMOS cut the
+VIN 0 offset from +0.33 to +0.2 LSB at ff_hot, but ron_spread read 0.36 kOhm at ss_cold; the
+same Ron at L = 0.13 or 0.2 um read 0.79 and 0.34 kOhm. Reverted.
+
+**Sample offset from gate tunnelling at ff_hot (open).** code_offset_lsb, the reading shift
+that vtop - vdum at a conversion's last decision predicts, is +0.35 LSB at VIN 0 and -0.35 at
+1.0 V at ff_hot (-0.13 / +0.07 at tt, -0.06 / +0.04 at ss_cold): bus NMOS gate tunnelling
+through the 1 kOhm source +0.33 LSB, PMOS gate tunnelling and ground-switch leakage
+-0.15 LSB, vcm's recovery slope +/-0.07, top-switch charge about -0.1 at 1.0 V. It is not the
+uniform 0.6 to 0.7 LSB low that the ff_hot staircase read before, and that staircase now reads
+every level exactly (schematic). No cure with sg13_lv devices alone kept flatness at ss_cold.
 
 **vcm stepped 10 ns before the edge is not common mode (open).** The DR3 case (0.6 pC drawn
-from vcm 10 ns before the edge) reads dvcm_err_mv 1.64 at tt. The short switch does its part:
-vtop and vdum differ by 0.04 mV at the edge. The error is on the plates: the bus and VIN sit
-1.38 mV below the source at the edge, as the current that the array and the top TGs still carry
-while vcm (and vtop with it) recovers flows through the 1 kOhm source. In operation the array
-draws from vcm as tracking starts, 375 ns before the edge, where vcm's slope is far smaller.
-Not fixed yet (a stiffer vcm is the likely fix): listed in signoff/pending.
+from vcm 10 ns before the edge, now at VIN 1.0 V) reads dvcm_err_mv 0.85 / 0.61 / 0.86 at tt /
+ss_cold / ff_hot (sampler bench, schematic; 1.65 / 1.97 / 1.57 before). The error is on the
+plates, not in vtop - vdum: vcm dips 12 mV from the kick and the plates are still 1.04 mV
+below VIN at the edge (tt), recovering through the 1 kOhm source. Doubling vcm's decoupling
+(16 cap_cmim of 60 x 60 um, scratch run) read 0.46 mV at tt; not applied, as it costs about
+29,000 um2 and doubles vcm's time constant to about 2 us, too slow for the bias wait before
+calibration.
 
 **Floating LSB-array top plate in the sampler bench.** vlsb has no DC path by design; at ss_cold
 the bench's operating point failed without one. Fix (bench only): rshunt = 1e13 Ohm, 0.1 pA at
