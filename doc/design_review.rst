@@ -97,28 +97,41 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
    * - R3-1
      - Trim current not settled when the search decides.
      - high
-     - TRIM_R31
+     - Units of 0.3 x 14 um (less gate on vbt) on a 30-finger diode fed by the replica below;
+       the unit current is within 0.0003 % of its final value at the first trial at ss_cold
+       (static deck) and the cal bench prints it.
      - row trim_settled.
    * - R3-2
      - The cal bench measures offset_after while the trim current moves; the startup bench
        loads the bias with mirrors only.
      - medium
-     - TRIM_R32
+     - offset_before and offset_after measured after the search, at the settled unit current,
+       printed beside them; the startup bench loads the bias with the macro's own gates on
+       vbn and vbp (core tail, replica tail, stage-2 bias).
      - cal bench (offsets and unit current printed); row bias_startup.
    * - R3-3
      - The trim step follows kT/q.
      - high
-     - TRIM_R33
+     - Unit current from a quarter-size replica of the input pair with its gates VREF/25
+       apart, so the step is a fixed fraction of VREF: x1.04 to x1.05 from -40 to 85 C at
+       each process (x1.46 to x1.48 before). The temphold bench calibrates at one end and
+       measures at the other on the same draw; it is a static check of the preamplifier's
+       share (see below).
      - row trim_temperature_hold; stretch row trim_range.
    * - R3-4
      - The sampler bench loads vtop and vdum with a stand-in comparator.
      - high
-     - SMP_R34
+     - The sampler bench carries the real comparator with its bias, trim and clkgen phases and
+       prints vtop - vdum drift over a conversion; the vtop spike is fixed at its cause (a
+       9.6 pF bus capacitor, and the ground driver before the leg opens, vref after it).
      - rows vtop_charge_kept, vtop_ceiling; sampler bench dac_settle_ns.
    * - R3-5
      - Codes low at ff_hot; a 1 LSB row cannot tell a 0.7 LSB offset from a good converter.
      - high
-     - SMP_R35 New row staircase_exact from the same staircase run.
+     - The uniform 0.6 to 0.7 LSB offset is gone: the staircase reads every level exactly at
+       ff_hot with the comparator's equalisation and the sampler fix in. What the sampler
+       still leaves at ff_hot is +/-0.35 LSB of gate tunnelling through the 1 kOhm source
+       (sampler bench code_offset_lsb; pending key sampler_leak_offset). New row staircase_exact from the same staircase run.
      - row staircase_exact.
    * - R3-6
      - The comparator bench held its inputs through 200 Ohm from ideal sources; no figure of
@@ -141,7 +154,9 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
    * - R3-8
      - CI time 38 to 40 minutes on 8 cores; too long for 2 cores.
      - medium
-     - CI_R38
+     - Comparator clocked only when read, the staircase saving only the vectors it measures
+       (about 11 minutes a corner), the cal bench with fewer phase bits, a shorter ramp and a
+       coarser step (117 to 142 s a draw, against the 90 s aimed at: still open).
      - CI run's per-bench times (README).
    * - R3-9
      - d_cosim benches fail under a capitalised run folder (ngspice lowercases sim_args).
@@ -155,3 +170,19 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
        clkgen; the comparator's noise, estimated from .noise, injected as a seeded source in
        the converter benches; each run prints the setting it ran through on.
      - rows phases_gated, first_setting_staircase, first_setting_cal; supply_current.
+
+Notes
+-----
+
+R3-3. The temphold bench runs the controller's search on the preamplifier held in its amplify
+state, and a secant offset search on it, in one ngspice session a draw: a clocked search in
+d_cosim cannot run a second transient. It agrees with the clocked cal bench on one tt draw
+(2.672 against 2.688 mV at code 63) and not on the other (2.185 against 1.388 mV): the clocked
+comparator adds the latch's share, which a static check cannot see. The row therefore judges
+the step's hold over temperature on the preamplifier's share of the offset.
+
+R3-10. The node whose time step collapsed was not isolated. With the comparator clocked only in
+the cycles read and its noise injected, no converter run of this work stopped: every staircase
+and cal run printed setting = 1 (rows first_setting_staircase and first_setting_cal). The
+retry with other integration settings stays in the runner for a stop that comes back, and is
+printed when it is used.
