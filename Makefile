@@ -7,7 +7,7 @@ SEED ?= 7
 CORNERS := tt,ss_cold,ff_hot
 BUILD := build
 
-.PHONY: typ corners cal rtl pytest rtltest test pending clean core-gds core-lvs core-png
+.PHONY: typ corners cal rtl pytest rtltest test pending times clean core-gds core-lvs core-png
 
 # The 8-step staircase on transistors at the typical corner (controller in d_cosim).
 typ:
@@ -60,6 +60,15 @@ rtltest:
 
 pending:
 	@echo "== signoff/pending =="; cat signoff/pending
+
+# CPU time of each bench's ngspice runs in the last sign-off run (ngspice's own analysis time,
+# one thread a run): runs, total and longest seconds a bench.
+times:
+	@echo "== ngspice analysis time by bench (s of one core) =="
+	@find $(BUILD)/signoff -name '*.log' -path '*spec*' -print0 2>/dev/null | \
+	    { xargs -0 -r grep -H "Total analysis time" || true; } | \
+	    sed -E 's#^.*/spec/([^/]+)/[^:]*:.*= *([0-9.]+).*#\1 \2#' | \
+	    awk '{n[$$1]++; s[$$1]+=$$2; if ($$2>m[$$1]) m[$$1]=$$2} END {for (b in n) printf "%-12s %4d runs %8.0f s total %6.0f s longest\n", b, n[b], s[b], m[b]}' | sort
 
 test: rtl pytest rtltest
 	signoff help > /dev/null

@@ -169,5 +169,7 @@ while k < length(time)
 end
 echo "amp_pulses = $&na"
 echo "lat_pulses = $&nl"
+* CPU time of this run (ngspice analysis time; CI prints it a bench)
+rusage time
 .endc
 .end

@@ -272,5 +272,7 @@ print trial_mv
 print ion_ua
 print i_stage1_ua
 print loop_gain
+* CPU time of this run (ngspice analysis time; CI prints it a bench)
+rusage time
 .endc
 .end

@@ -337,5 +337,7 @@ meas tran m_dq3 find vdiff at=2440n
 meas tran m_dq2 find vdiff at=440n
 let dvcm_err_mv = (m_dq3 - m_dq2) / 1m
 echo "dvcm_err_mv = $&dvcm_err_mv"
+* CPU time of this run (ngspice analysis time; CI prints it a bench)
+rusage time
 .endc
 .end

@@ -76,5 +76,7 @@ echo "startup_off_pct = $&off"
 echo "i_bias_ua = $&ibu"
 echo "i_final_ua = $&ifu"
 echo "i_ref_ua = $&iru"
+* CPU time of this run (ngspice analysis time; CI prints it a bench)
+rusage time
 .endc
 .end

@@ -324,3 +324,20 @@ LSB low there, while tt and ss_cold read every level right. Candidates, not yet 
 bus switches' gate tunnelling current through the 1 kOhm source (the sampler's settle_err_lsb,
 which includes it, is 0.36 at ff_hot against 0.10 at tt), and vtop's spike at the sampling
 edge. staircase_corners is met at 1 LSB with no margin.
+
+## Crossings of the specification's ranges (run once, outside CI)
+
+Slow devices and slow passives at 1.08 V and 85 C (`--corner ss_cold --at temp=85`), and fast
+devices and fast passives at 1.08 V and 85 C (`--corner ff_hot --at vdd=1.08`), on the schematic
+of the design as committed at 883bc97 with the comparator core's schematic:
+
+| run | figures | limits |
+|---|---|---|
+| `signoff sim signoff/tulsar.toml comparator --corner ss_cold --at temp=85` | errors 0, valid_ns 33.25, on_ns 33.15, memory_mv 0.0007, gain_per_mv 0.0111 (11.1 mV/mV) | 0; 62.5; 62.5; 0.1 |
+| `signoff sim signoff/tulsar.toml comparator --corner ff_hot --at vdd=1.08` | errors 0, valid_ns 32.5, on_ns 33.2, memory_mv 0.016, gain_per_mv 0.0122 | 0; 62.5; 62.5; 0.1 |
+| `signoff sim signoff/tulsar.toml staircase --corner ss_cold --at temp=85` | code_error_max 0, exact_misses 0, setting 1, cal_cycles 66.35, i_vdda_ua 56.79, noise_uv 157 | 1; 0; 1; 128 |
+| `signoff sim signoff/tulsar.toml staircase --corner ff_hot --at vdd=1.08` | code_error_max 0, exact_misses 0, setting 1, cal_cycles 66.35, i_vdda_ua 78.34, noise_uv 156.8 | 1; 0; 1; 128 |
+
+Nothing failed at the crossings; no row was added for them. The comparator runs were made with
+the trim DAC as it stood before its replica bias was committed (b3ac04a); the staircase runs
+with everything committed.
