@@ -1,6 +1,8 @@
 # tulsar: make typ | corners | cal SEED=7 | test
 # Every target runs from the project's root; results land in build/.
 SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 .SHELLFLAGS := -e -o pipefail -c
 CONFIG := signoff/tulsar.toml
 SEED ?= 7
@@ -10,16 +12,16 @@ BUILD := build
 .PHONY: typ corners cal rtl pytest rtltest test pending times clean core-gds core-lvs core-png
 
 # The 8-step staircase on transistors at the typical corner (controller in d_cosim).
-typ:
+typ: core-gds
 	signoff sim $(CONFIG) staircase --corner tt --out $(BUILD)/typ
 
 # The same staircase at every corner.
-corners:
+corners: core-gds
 	signoff sim $(CONFIG) staircase --corner $(CORNERS) --out $(BUILD)/corners
 
 # Start-up calibration with mismatch at tt: offset before and after the trim. signoff sim draws
 # two samples at least; SEED picks them (SEED=7 gives the draws 70001 and 70002).
-cal:
+cal: core-gds
 	rm -rf $(BUILD)/cal-$(SEED)
 	signoff sim $(CONFIG) cal --corner tt --samples 2 --seed $(SEED) --out $(BUILD)/cal-$(SEED)
 	@for f in $(BUILD)/cal-$(SEED)/spec/cal/*/command.log; do \
@@ -70,10 +72,15 @@ times:
 	    sed -E 's#^.*/spec/([^/]+)/[^:]*:.*= *([0-9.]+).*#\1 \2#' | \
 	    awk '{n[$$1]++; s[$$1]+=$$2; if ($$2>m[$$1]) m[$$1]=$$2} END {for (b in n) printf "%-12s %4d runs %8.0f s total %6.0f s longest\n", b, n[b], s[b], m[b]}' | sort
 
-test: rtl pytest rtltest
+# Every configuration in signoff/: the drawn core alone (DRC, LVS, extraction, its row and its
+# layout fault), then the macro, whose benches simulate that extracted core.
+test: rtl pytest rtltest core-gds
 	signoff help > /dev/null
+	signoff run signoff/comparator_core.toml 2>&1 | tee $(BUILD)/signoff-core.log
 	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff-run.log
 	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory times
+	tail -n 1 $(BUILD)/signoff-core.log | grep -Eq "^SIGNOFF (PASS|OPEN)"
 	tail -n 1 $(BUILD)/signoff-run.log | grep -Eq "^SIGNOFF (PASS|OPEN)"
 
 clean:

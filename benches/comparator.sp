@@ -7,7 +7,7 @@ comparator: back-to-back decisions at +/-0.5 mV after opposite 0.5 V trials, inp
 *         Both are sampled at vcm (0.58 V through 1 kOhm) by kit TGs like the sampler's top
 *         switches, opened at the start of cycle 2, and then float for 24 cycles.
 * Prints: errors, margin_mv, valid_ns, on_ns, gain_per_mv, memory_mv, drift_mv, offset_mv, trial_mv,
-*         ion_ua, i_stage1_ua, loop_gain (definitions in the control section)
+*         ion_ua (definitions in the control section)
 * ==========================================================================================
 * Trials (vtop - vcm, set 12 ns into the cycle by the bottom-plate step, 0.2 ns edges;
 * inp - inn is minus that):
@@ -103,16 +103,12 @@ C8 dcmpb 0 5f
 
 * ---------------------------------------------------------------- probes and control
 .control
-* loop gain of stage 1's load at the operating point (inputs equal at t = 0)
-op
-let lg = @n.xdut.xcore.xm5.nsg13_lv_pmos[gm] / @n.xdut.xcore.xm3.nsg13_lv_pmos[gm]
-set lg_s = "$&lg"
-save v(vdda) v(dcmp) v(dcmpb) v(vss2) v(inp) v(inn) v(xdut.xcore.s2p) v(xdut.xcore.s2n) @n.xdut.xcore.xmt.nsg13_lv_nmos[ids]
+* (the extracted core's devices are renumbered, so nothing inside it is probed by device
+* name: stage 1's loop gain, 0.501 at every corner, is a finger ratio read on the schematic)
+save v(vdda) v(dcmp) v(dcmpb) v(vss2) v(inp) v(inn) v(xdut.xcore.s2p) v(xdut.xcore.s2n)
 tran 50p 1637.5n
 meas tran vdd_run avg v(vdda) from=10n to=1630n
-meas tran i_tail avg @n.xdut.xcore.xmt.nsg13_lv_nmos[ids] from=10n to=1630n
 meas tran i_on avg v(vss2) from=765n to=780n
-let i_stage1_ua = i_tail * 1e6
 let ion_ua = i_on / 10 * 1e6
 * at the latch's start (falling CLK edge, 31.25 ns into cycle c): stage 2's output difference
 * d(c) and the input inp - inn 1 ns before it (vin(c))
@@ -180,7 +176,6 @@ set thr_v_s = "$&thr_v"
 set half_v_s = "$&half_v"
 set margin_s = "$&margin_mv"
 set ion_s = "$&ion_ua"
-set is1_s = "$&i_stage1_ua"
 set gain_s = "$&gain_per_mv"
 set mem_s = "$&memory_mv"
 set drift_s = "$&drift_mv"
@@ -195,8 +190,6 @@ let thr_v = $thr_v_s
 let half_v = $half_v_s
 let margin_mv = $margin_s
 let ion_ua = $ion_s
-let i_stage1_ua = $is1_s
-let loop_gain = $lg_s
 let gain_per_mv = $gain_s
 let memory_mv = $mem_s
 let drift_mv = $drift_s
@@ -270,8 +263,6 @@ print drift_mv
 print offset_mv
 print trial_mv
 print ion_ua
-print i_stage1_ua
-print loop_gain
 * CPU time of this run (ngspice analysis time; CI prints it a bench)
 rusage time
 .endc
