@@ -81,8 +81,8 @@ set rows {
   {L1 p {vdda phi_eqb} {ldn . ldp} {
       {XM3a 0.5 0.5 5 ldp L ldp vdda}
       {XM5a 0.5 0.5 3 ldn L ldp vdda}
-      {XEQ1a 0.5 0.13 2 phi_eqb L ldp ldn}
-      {XEQ1b 0.5 0.13 2 phi_eqb R ldn ldp}
+      {XEQ1a 2 0.13 2 phi_eqb L ldp ldn}
+      {XEQ1b 2 0.13 2 phi_eqb R ldn ldp}
       {XM6a 0.5 0.5 2 ldp R ldn vdda}
       {XM4a 0.5 0.5 5 ldn R ldn vdda} } XEQ1a|XEQ1b}
   {L2 p {vdda} {ldp . ldn} {

@@ -20,8 +20,9 @@
 * ff_hot) over its closing edge. With cmp_en low, stage 2 stays off and the latch stays in
 * reset (dcmp holds), so cycles that nothing reads cost no decision and no current.
 *
-* Equalisation: phi_eq is high for the first ~13 ns of each amplify phase (the DAC's settling
-* time), while the comparator shorts its stage-1 and stage-2 outputs.
+* Equalisation: phi_eq is high for the first 12 to 24 ns of each amplify phase (the DAC's
+* settling time; eq_ns 16.5 / 23.6 / 12.3 at tt / ss_cold / ff_hot, clkgen bench, schematic),
+* while the comparator shorts its stage-1 and stage-2 outputs.
 *
 * Sampling edge (trk falls); each step starts only when the previous pair has FULLY
 * switched (true output low AND complement high, sensed on the output nets):
@@ -124,14 +125,15 @@ Xda amp_ab phi_amp phi_ampb vdda vssa clkgen_drv wn=0.5u wp=1u ; 20 fF + 10 fF w
 Xdl lat_ab phi_lat phi_latb vdda vssa clkgen_drv wn=0.5u wp=1u
 
 * ---- equalisation pulse phi_eq (phi_eqb its complement): from the start of each amplify phase
-*      through the DAC's settling, so the comparator's stages forget the previous trial (about
-*      13 ns at tt; bench figure eq_ns). An RC delay on phi_amp: eq_rc charges at once through
-*      XEP while phi_amp is low and discharges through the rppd resistor while it is high;
+*      through the DAC's settling, so the comparator's stages forget the previous trial (at
+*      least the DAC's 12 ns at ff_hot; bench figure eq_ns). An RC delay on phi_amp: eq_rc
+*      charges at once through XEP while phi_amp is low and discharges through the rppd
+*      resistor while it is high;
 *      phi_eq = phi_amp AND NOT (eq_rc below the inverter's threshold)
 XEP eq_rc phi_amp vdda vdda sg13_lv_pmos w=1u l=0.13u    ; recharge: well within the 31 ns low phase
 XEN eq_rc phi_amp eq_r vssa sg13_lv_nmos w=1u l=0.13u    ; discharge switch, a few kOhm beside R
-XER eq_r vssa vssa rppd w=0.5u l=100u b=0                 ; ~53 kOhm (rppd; its sheet follows the corner)
-XEC eq_rc vssa cap_cmim w=11.5u l=11.5u                   ; ~200 fF; with R and the switch: ~13 ns to the threshold at tt
+XER eq_r vssa vssa rppd w=0.5u l=125u b=0                 ; ~66 kOhm (rppd; its sheet follows the corner)
+XEC eq_rc vssa cap_cmim w=11.5u l=11.5u                   ; ~200 fF; with R: past the bench's 12 ns trial at ff_hot
 Xe1 eq_rc eq_sl vdda vssa clkgen_inv wn=0.3u wp=0.6u l=0.5u ; long L: less crowbar on the slow ramp
 Xe2 eq_sl eq_slb vdda vssa clkgen_inv
 Xen phi_amp eq_slb eq_ab vdda vssa clkgen_nand2

@@ -88,7 +88,7 @@ XB4 dcmpb q vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 * ---- equalisation while the DAC settles (phi_eq high, phi_eqb low: the first ~13 ns of each
 *      amplify phase, from clkgen): both stages forget the previous trial instead of
 *      recovering from it; released, they amplify only the new, settled input
-XEQ1 ldp phi_eqb ldn vdda sg13_lv_pmos w=2u l=0.13u     ; stage 1: PMOS, Vsg ~0.7 V at the load's level
+XEQ1 ldp phi_eqb ldn vdda sg13_lv_pmos w=8u l=0.13u ng=4 ; stage 1: PMOS; wide, as its Vsg (the load's ~0.55 V) is near threshold at ss_cold
 XEQ2N s2p phi_eq s2n vssa sg13_lv_nmos w=2u l=0.13u     ; stage 2: TG at its ~0.5 V common mode
 XEQ2P s2p phi_eqb s2n vdda sg13_lv_pmos w=4u l=0.13u
 * ---- noise-limiting capacitors on stage 2's outputs: their kT/C over the preamplifier's gain

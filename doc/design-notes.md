@@ -201,6 +201,18 @@ start. Fix: phi_eq from clkgen (an RC delay of rppd and cap_cmim on phi_amp: 13.
 Comparator bench with the fix (schematic): memory_mv 0.0008 / 0.015 / 0.014, errors 0,
 valid_ns 32.55 / 33.6 / 32.2 at tt / ss_cold / ff_hot.
 
+**Memory of the extracted core at ss_cold and ff_hot.** With the core drawn and extracted, the
+comparator bench read memory_mv 0.173 at ss_cold and 0.260 at ff_hot (0.0003 at tt), and at
+ff_hot a stage-2 margin of -0.70 mV at the latch's start (errors still 0), against 0.015 /
+0.014 mV and +2.7 mV on the schematic. Deleting extracted capacitors from the deck put most of
+it on ldp and ldn (34 fF each drawn). Two causes: at ss_cold the PMOS equaliser of stage 1,
+its gate at 0 and its source at the load's ~0.55 V, sits near threshold and did not short
+the loaded nodes; at ff_hot the pulse (10.2 ns) ended before the bench's trial at 12 ns, so
+stage 1 saturated again on the old trial. A 4x wider equaliser alone, at ff_hot, did not help.
+Fix: the equaliser 8 um wide and the pulse's resistor 125 um long (eq_ns 16.5 / 23.6 / 12.3):
+memory_mv 0.019 at ss_cold and 0.032 at ff_hot, margins 3.08 and 2.83 mV (extracted, scratch
+copy of this change).
+
 **Operating point of the floating-input bench at ss_cold.** With the inputs on capacitors and
 the new core, gmin and source stepping failed at ss_cold for some variants. Fix: .nodeset on
 the bias lines, stage 1's load nodes and its tail (ngspice found the point at once with them).
