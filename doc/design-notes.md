@@ -222,6 +222,37 @@ stopped the comparator bench's operating point from converging at ss_cold. Fix: 
 the SR latch instead of `.ic`, and CLK starting low with its rising edge 0.1 ns into the cycle.
 The bench then runs at ss_cold: errors 0, valid_ns 35.1, on_ns 32.9.
 
+## Comparator core layout
+
+**One-sided gate via on the rail switch.** The first extracted core decided the same way at
++/-1 mV: XSP had its gate via on one side only, so phi_ampb coupled 0.45 fF to s2p and 0.04 fF
+to s2n; stage 2 floats while the latch fires, so that edge acted as about 1 mV of offset. Fix:
+gate vias at both ends of the devices on the axis, and XSN split into mirrored halves at the
+row ends.
+
+**Latch offset from unequal tracks.** The cross-coupled lp/ln and the SR's state nets shared
+channels, so lp and ln coupled unequally to lpb, q and phi_lat: 0.1 to 0.2 mV of offset. Fix:
+the SR in rows of its own, lp/ln between supply shields, their order swapped between the two
+latch rows; afterwards +/-0.05 mV still decided right (core bench, tt, extracted).
+
+**LVS short between s2p and s2n.** A row with an extra device at one end was not centred, so
+the two halves of a shared "s2p|s2n" track overlapped. Fix: each row centred on a named device.
+
+**DRC: M2.b, M1.d, M1.b.** A gate via 0.5 um from a drain on the same track left a 0.2 um
+Metal2 gap; fingers of 0.3 to 0.5 um had too little Metal1 area; a tie's via stack sat too
+close to the guard ring's side. Fix: gate vias at 0.55 um, Metal1 grown on narrow contacts,
+ring sides 0.6 um further out.
+
+**Loads not exactly common-centroid.** XM5/XM6 have five fingers each, drawn as 3 + 2 on the
+two sides of the axis, so their centroids sit off the axis by a finger; XM3/XM4 (5 + 5) and
+the pair (a cross-quad of four nf = 4 devices a side, dummies at the row ends) are centred.
+An even finger count for XM5/XM6 would centre them; not changed.
+
+**The stage-2 fault once the core is drawn.** With the layout key set, the benches simulate
+the extracted core, so a fault patched into the schematic alone no longer reaches them. Fix:
+the planted fault ties one half of XSN's gate to VDDA in the schematic and in the layout alike
+and redraws the GDS; LVS matches the faulted pair and comparator_powered sees it.
+
 ## Whole macro and its benches
 
 **d_cosim benches failed under a capitalised run folder.** ngspice lowercases the .model line,
