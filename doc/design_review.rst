@@ -141,7 +141,9 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
        bottom-plate steps) and prints memory_mv, gain_per_mv and drift_mv. With the inputs
        floating the memory was already small (0.06 mV at ss_cold); it grew to millivolts
        once stage 2's outputs carried the noise-limiting capacitance that the noise budget
-       needed, so both stages are now equalised by phi_eq while the DAC settles.
+       needed, so both stages are now equalised by phi_eq while the DAC settles; on the
+       extracted core the stage-1 equaliser was widened and the pulse lengthened (design
+       notes).
      - row comparator_memory.
    * - R3-7
      - Controller: wait counter of 6 bits; majority vote pessimistic on unknowns; first
