@@ -55,6 +55,22 @@ def margin(r, v):
     return min(ms) if ms else 0.0
 
 
+def bench_view(spec_dir, figure, label):
+    """The view a row's figures come from: 'extracted core' where the bench's own cells.spice
+    in the run holds the extracted comparator core (devices marked pre_layout=0), else the
+    sign-off's label."""
+    if label == "layout":
+        return "extracted layout"
+    bench = figure.split(".")[0]
+    folder = os.path.join(spec_dir, bench)
+    if os.path.isdir(folder):
+        for corner in sorted(os.listdir(folder)):
+            cells = os.path.join(folder, corner, "cells.spice")
+            if os.path.isfile(cells) and "pre_layout=0" in open(cells).read():
+                return "extracted core, the rest schematic"
+    return label
+
+
 def fmt(v):
     return f"{v:.4g}"
 
@@ -79,7 +95,7 @@ def table(label, pairs):
                 continue
             nums = [(float(x["value"]), x) for x in recs]
             v, worst = min(nums, key=lambda p: margin(r, p[0]))
-            views = sorted({x["netlist"] for x in recs})
+            views = sorted({bench_view(os.path.dirname(csv_path), r["figure"], x["netlist"]) for x in recs})
             ok = all(margin(r, n) >= 0 for n, _ in nums)
             status = ("met" if ok else "missed") + stretch
             if r.get("min") is None and r.get("max") is None:
