@@ -16,7 +16,7 @@
 * charge lifted them to 1.5 V, vtop to 1.39 V at ff_hot (sampler bench); with both drivers on
 * before the leg, vref lifted the bus and vtop reached 1.12 V at ss_cold. Tracking edge
 * (dac_enb rises): ground off first, then the leg closes (NMOS, then PMOS), and vref releases
-* one gate after the leg's PMOS is on (the top plate is still open then, so the brief path
+* one gate after the leg's PMOS is on (the top plate is still open then, so the short-lived path
 * from vref to the bus moves no sampled charge).
 * While d toggles (successive approximation): rp = NAND(bpg, d) = NOT d drives the vref PMOS,
 * gn = NOR(dac_enb, d) = NOT d the ground NMOS. Each switch turns off through the fast
