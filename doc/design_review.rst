@@ -158,7 +158,8 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
      - medium
      - Comparator clocked only when read, the staircase saving only the vectors it measures
        (about 11 minutes a corner), the cal bench with fewer phase bits, a shorter ramp and a
-       coarser step (117 to 142 s a draw, against the 90 s aimed at: still open).
+       coarser step (117 to 142 s a draw, against the 90 s aimed at). Still open: CI took
+       47 minutes on 8 cores and would not finish on 2 (pending key ci_time).
      - CI run's per-bench times (README).
    * - R3-9
      - d_cosim benches fail under a capitalised run folder (ngspice lowercases sim_args).
