@@ -381,6 +381,8 @@ of the design as committed at 883bc97 with the comparator core's schematic:
 | `signoff sim signoff/tulsar.toml staircase --corner ss_cold --at temp=85` | code_error_max 0, exact_misses 0, setting 1, cal_cycles 66.35, i_vdda_ua 56.79, noise_uv 157 | 1; 0; 1; 128 |
 | `signoff sim signoff/tulsar.toml staircase --corner ff_hot --at vdd=1.08` | code_error_max 0, exact_misses 0, setting 1, cal_cycles 66.35, i_vdda_ua 78.34, noise_uv 156.8 | 1; 0; 1; 128 |
 
-Nothing failed at the crossings; no row was added for them. The comparator runs were made with
-the trim DAC as it stood before its replica bias was committed (b3ac04a); the staircase runs
-with everything committed.
+Nothing failed at the crossings; no row was added for them. All four runs simulated the
+comparator core's schematic, before the core was given its layout key, before the stage-1
+equaliser was widened and the equalisation pulse lengthened (c8e8d5b); the comparator runs were
+repeated at 08:25 with the trim DAC as committed (b3ac04a) and gave the same figures. The
+crossings were not run again on the extracted core.
