@@ -1,4 +1,4 @@
-# tulsar: make typ | corners | cal SEED=7 | test
+# tulsar: make typ | corners | cal SEED=7 | model-sndr CORNER=tt | test
 # Every target runs from the project's root; results land in build/.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -6,10 +6,11 @@ export PDK_ROOT
 .SHELLFLAGS := -e -o pipefail -c
 CONFIG := signoff/tulsar.toml
 SEED ?= 7
+CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 BUILD := build
 
-.PHONY: typ corners cal rtl pytest rtltest test pending times clean core-gds core-lvs core-png
+.PHONY: typ corners cal model-sndr rtl pytest rtltest test pending times clean core-gds core-lvs core-png
 
 # The 8-step staircase on transistors at the typical corner (controller in d_cosim).
 typ: core-gds
@@ -26,6 +27,13 @@ cal: core-gds
 	signoff sim $(CONFIG) cal --corner tt --samples 2 --seed $(SEED) --out $(BUILD)/cal-$(SEED)
 	@for f in $(BUILD)/cal-$(SEED)/spec/cal/*/command.log; do \
 	    echo "== $$(basename $$(dirname $$f))"; grep -E "^(# trim code|offset_)" $$f; done
+
+# The real-number model at one corner (CORNER=, default tt): its block runs at that corner, 20
+# capacitor draws, DNL, INL and SNDR with and without the tracking lag, and the parameters taken.
+model-sndr: core-gds
+	rm -rf $(BUILD)/model-$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/model-$(CORNER)
+	@grep -h "^# " $(BUILD)/model-$(CORNER)/spec/model/*/command.log
 
 # The controller built from source: Icarus, and Yosys (read_slang) synthesis to generic cells.
 rtl:
@@ -59,6 +67,7 @@ pytest:
 rtltest:
 	bash tests/rtl/run_ctrl.sh $(BUILD)/rtltest
 	bash tests/rtl/run_cal_search.sh $(BUILD)/rtltest
+	bash tests/rtl/run_model.sh $(BUILD)/rtltest
 
 pending:
 	@echo "== signoff/pending =="; cat signoff/pending

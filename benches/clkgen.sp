@@ -1,13 +1,25 @@
 clkgen: phases, sampling-edge order and supply current
-* Hand-written bench. CLK 16 MHz (0.2 ns edges) and trk (0.15 ns edges) come through 200 Ohm
-* each. trk is high while tracking (375 ns) and falls 1 ns after a CLK rising edge (the
-* controller's register), once per 1 us conversion. Loads stand for the next stages' gates:
-* top_on/top_onb 60 fF (three TGs), in_on/in_onb 100 fF (input TG), dac_en/dac_enb 100 fF
-* (11 bottom-plate drivers), phi_* 20 fF (comparator); clkgen adds its own wire loads.
-* Figures: the sampling edge's step margins, the phases' non-overlap, clkgen's current, eq_ns
-* (the equalisation pulse's width, from phi_amp's rise; the DAC settles in 12 ns), and
-* idle_phase_v: the highest phi_amp or phi_lat in the cycles cmp_en leaves idle (0 to 124 ns
-* and 752 to 1124 ns), with amp_pulses and lat_pulses, the phases counted in the run.
+* ==========================================================================================
+* Bench : clkgen (spice/clkgen.spice), hand-written deck
+* DUT   : clkgen alone
+* Drives: CLK 16 MHz (0.2 ns edges) and trk (0.15 ns edges), each through 200 Ohm. trk is high
+*         while tracking (375 ns) and falls 1 ns after a CLK rising edge (the controller's
+*         register), once per 1 us conversion; cmp_en as the controller drives it.
+* Loads : the next stages' gates: top_on/top_onb 60 fF (three TGs), in_on/in_onb 100 fF (input
+*         TG), dac_en/dac_enb 100 fF (11 bottom-plate drivers), phi_* 20 fF (comparator;
+*         phi_eq 10 fF);
+*         clkgen adds its own wire loads.
+* Prints: the sampling edge's step margins (top_in_ns, in_dac_ns, margin_min_ns), the phases'
+*         non-overlap (phi_skew_ns), clkgen's current (i_clkgen_ua), eq_ns (the equalisation
+*         pulse's width; eq_lag_ns its delay from phi_amp's rise; the DAC settles in 12 ns), and
+*         idle_phase_v: the highest phi_amp or phi_lat in the cycles cmp_en leaves idle (0 to
+*         124 ns and 752 to 1124 ns), with amp_pulses and lat_pulses, the phases counted in
+*         the run.
+* ==========================================================================================
+
+* ---------------------------------------------------------------- include and options
+* models, options, .temp, .param vdd, and the leaf cells come from the sign-off
+* ---------------------------------------------------------------- sources
 Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
 Vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
@@ -19,7 +31,10 @@ Rtrk trks trk 200
 * are clocked and the rest idle, as in a conversion; again from 1063.5 ns
 Vcen cens 0 pwl(0 0 63.5n 0 63.65n {vdd} 688.5n {vdd} 688.65n 0 1063.5n 0 1063.65n {vdd})
 Rcen cens cmp_en 200
+
+* ---------------------------------------------------------------- device under test
 Xcg vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb top_on top_onb in_on in_onb dac_en dac_enb clkgen
+* loads: the next stages' gates
 Cl1 phi_amp 0 20f
 Cl2 phi_ampb 0 20f
 Cl3 phi_lat 0 20f
@@ -32,6 +47,8 @@ Cl7 in_on 0 100f
 Cl8 in_onb 0 100f
 Cl9 dac_en 0 100f
 Cl10 dac_enb 0 100f
+
+* ---------------------------------------------------------------- probes and control
 .control
 save v(phi_eq) v(phi_eqb) v(vdda) v(clk) v(trk) v(phi_amp) v(phi_ampb) v(phi_lat) v(phi_latb) v(top_on) v(top_onb) v(in_on) v(in_onb) v(dac_en) v(dac_enb) i(vdd)
 tran 50p 1.2u

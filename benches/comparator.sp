@@ -18,6 +18,9 @@ comparator: back-to-back decisions at +/-0.5 mV after opposite 0.5 V trials, inp
 * CLK 16 MHz (0.2 ns edges) through 50 Ohm, cycle k starting at 62.5k ns; cmp_en and trk high
 * (every cycle clocked); the sampler's and DAC's switch gates stand as loads on clkgen.
 
+* ---------------------------------------------------------------- include and options
+* models, options, .temp, .param vdd and vref, and the leaf cells come from the sign-off; the
+* comparator parent is included with the device under test
 * ---------------------------------------------------------------- parameters
 .param tcy=62.5n tset=12n ted=0.2n
 * bottom plate at rest, and the steps that move vtop by 0.5 V and 0.5 mV (the array's
@@ -25,7 +28,8 @@ comparator: back-to-back decisions at +/-0.5 mV after opposite 0.5 V trials, inp
 * measured in the run and printed as trial_mv)
 .param bp0=0.5 dl=0.5 ds=0.5m
 
-* ---------------------------------------------------------------- supplies and bias
+* ---------------------------------------------------------------- sources
+* ---- supplies and bias
 Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
 Vref vref_s 0 {vref}
@@ -35,7 +39,7 @@ Rss2 vss2 0 10
 Css2 vss2 0 100p
 Xbias vdda 0 vbn vbp bias
 
-* ---------------------------------------------------------------- clock and phases
+* ---- clock and phases
 Vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 Rclk clks clk 50
 Rtrk trk vdda 10k
@@ -48,7 +52,7 @@ C4 in_onb 0 100f
 C5 dac_en 0 100f
 C6 dac_enb 0 100f
 
-* ---------------------------------------------------------------- trim: code 63, hs = 1
+* ---- trim: code 63, hs = 1
 Rt6 t6 0 10k
 Rt5 t5 vdda 10k
 Rt4 t4 vdda 10k
@@ -58,7 +62,7 @@ Rt1 t1 vdda 10k
 Rt0 t0 vdda 10k
 Rhs hs vdda 10k
 
-* ---------------------------------------------------------------- inputs: sampled, then floating
+* ---- inputs: sampled, then floating
 Vcm vcms 0 0.58
 Rcm vcms vcm 1k
 * sampling switch gates: on until 125 ns (the sampling edge), 0.15 ns edges, through 200 Ohm
@@ -263,6 +267,8 @@ print drift_mv
 print offset_mv
 print trial_mv
 print ion_ua
+* the decisions for the datasheet (doc/plot_curves.py reads them from the run folder)
+wrdata comparator_wave.txt v(dcmp) v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(inp) v(inn)
 * CPU time of this run (ngspice analysis time; CI prints it a bench)
 rusage time
 .endc

@@ -18,11 +18,15 @@ core: comparator_core alone, eight decisions at +/-1 mV, phases through 200 Ohm
 *         the input offset that it shows)
 * ==========================================================================================
 
+* ---------------------------------------------------------------- include and options
+* models, options, .temp, .param vdd, and the core's netlist (schematic or extracted) come from
+* the sign-off
 * ---------------------------------------------------------------- parameters
 .param dvin=1m
 .param tcy=62.5n ted=0.2n tno=0.3n teq=13n vcm=0.58 dv={dvin/2}
 
-* ---------------------------------------------------------------- supplies and bias
+* ---------------------------------------------------------------- sources
+* ---- supplies and bias
 Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
 * the core's own supply current, through a 0 V ammeter
@@ -36,7 +40,7 @@ Ibp vbp 0 1u
 Rbp vbp 0 10meg
 XMbp vbp vbp vdda vdda sg13_lv_pmos w=4u l=2u
 
-* ---------------------------------------------------------------- phases (cycle k from k*tcy)
+* ---- phases (cycle k from k*tcy)
 * phi_amp: high for the first half; phi_lat: high for the second half, 0.3 ns after phi_amp falls
 Vamp amps 0 pulse(0 {vdd} 0 {ted} {ted} {tcy/2-ted-tno} {tcy})
 Vampb ampbs 0 pulse({vdd} 0 0 {ted} {ted} {tcy/2-ted-tno} {tcy})
@@ -51,7 +55,7 @@ Rlatb latbs phi_latb 200
 Req eqs phi_eq 200
 Reqb eqbs phi_eqb 200
 
-* ---------------------------------------------------------------- inputs: +1 mV, -1 mV, ...
+* ---- inputs: +1 mV, -1 mV, ...
 Vip ips 0 pwl(0 {vcm+dv}
 + 62.5n {vcm+dv} 62.7n {vcm-dv} 125n {vcm-dv} 125.2n {vcm+dv} 187.5n {vcm+dv} 187.7n {vcm-dv}
 + 250n {vcm-dv} 250.2n {vcm+dv} 312.5n {vcm+dv} 312.7n {vcm-dv} 375n {vcm-dv} 375.2n {vcm+dv}

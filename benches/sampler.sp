@@ -1,49 +1,42 @@
 tulsar sampler bench: sampler + cdac + vcm loaded by the comparator; conversions, leakage, vcm step
-* Plain ngspice deck, run by the sign-off (it supplies models, .temp, .param vdd and vref, and
-* the leaf cells). Hand-written.
-*
-* What it runs:
-*  1. DC sweep of VIN 0..1 V (21 points) on a copy of the tracking path (a second sampler and
-*     one dac_sw, tracking, the plate node reachable from the bench), 10 uA pushed into the
-*     plate: Ron of the input TG plus the bus leg = (v(bpr) - v(vinr)) / 10 uA.
-*  2. One transient, 3.38 us: three conversions of 10 cycles (625 ns) after 375 ns of tracking,
-*     as in the converter. CLK 16 MHz; each sampling edge 0.5 ns after a rising CLK edge, the
-*     gates in the causal order: top_on falls at ts, in_on at ts + 0.5 ns, dac_en rises at
-*     ts + 1 ns; 625 ns later dac_en falls and 0.5 ns after that top_on and in_on rise. Each
-*     conversion starts with the MSB trial (d9 = 1, the other bits 0), and some hold it:
-*       conversion 1: VIN 0 -> 1.0 V at 5 ns (full-scale step), sampled at ts1 = 380 ns; the
-*                     MSB trial in cycle 0, then code 1023 (the one nearest the input), as at
-*                     the end of a conversion
-*       conversion 2: VIN 1.0 -> 0 V when tracking starts, sampled at ts2 = 1380 ns; the MSB
-*                     trial in cycles 0 to 5, then code 0
-*       conversion 3: VIN 0 -> 1.0 V when tracking starts, sampled at ts3 = 2380 ns; 10 ns
-*                     before ts3 a 0.25 V step through 2.4 pF and 1 kOhm draws 0.6 pC from vcm
-*                     (the array's draw for a quarter-scale step); the MSB trial throughout
-*     A held MSB trial is the extreme vtop for the longest of a conversion's trials; its drift is
-*     read one whole cycle apart at the same clock phase once the comparator's own nodes have
-*     settled (they pull vtop through the input pair's gate by a few tenths of a mV a cycle in
-*     the trial's first cycles, decaying by about 3x a cycle: a displacement that returns, not
-*     a loss).
-*     vtop and vdum carry the comparator (spice/comparator.spice: core and trim DAC, trim code
-*     63 with hs = 1) with its bias block, clocked by the transistor clkgen
-*     (cmp_en as the controller drives it): stage 2 amplifies while CLK is high, the latch
-*     regenerates while it is low (stages 1 and 2 equalised through phi_eq early in each
-*     amplify phase), in the ten cycles of each conversion. clkgen's sampling outputs are
-*     loaded by capacitors; the bench drives the sampler's and the DAC's control inputs itself.
-* Figures (in this order): ron_max_kohm ron_min_kohm ron_spread_kohm dtau_ns settle_err_lsb
-* settle_move_lsb vtop_min_v vtop_max_v q_lost_fc vdiff_drift_lsb alpha_top code_offset_lsb
-* dac_settle_ns i_vcm_ua dvcm_err_mv. Definitions beside each.
-*
-* Every bench source drives through a resistor; edges 0.15 ns. VIN through the specified
-* 1 kOhm.
+* ==========================================================================================
+* Bench : sampler (spice/sampler.spice, spice/cdac.spice, spice/vcm.spice), hand-written deck
+* DUT   : sampler + cdac + vcm as in the macro, vtop and vdum loaded by the comparator (core and
+*         trim DAC, trim code 63 with hs = 1) with its bias block, clocked by the transistor
+*         clkgen (cmp_en as the controller drives it); the bench drives the sampler's and the
+*         DAC's control inputs itself, and clkgen's sampling outputs are loaded by capacitors
+* Drives: 1. DC sweep of VIN 0..1 V (21 points) on a copy of the tracking path (a second
+*            sampler and one dac_sw, tracking), 10 uA pushed into its plate: Ron of the input
+*            TG plus the bus leg = (v(bpr) - v(vinr)) / 10 uA.
+*         2. One transient, 3.38 us: three conversions of 10 cycles (625 ns) after 375 ns of
+*            tracking, CLK 16 MHz, sampling edges at ts1, ts2, ts3 (parameters), each
+*            conversion starting with the MSB trial (d9 = 1, the other bits 0):
+*              1: VIN 0 -> 1.0 V; the MSB trial in cycle 0, then code 1023
+*              2: VIN 1.0 -> 0 V; the MSB trial in cycles 0 to 5, then code 0
+*              3: VIN 0 -> 1.0 V, 0.6 pC drawn from vcm 10 ns before ts3 (the DR3 case); the
+*                 MSB trial throughout
+*         Every bench source drives through a resistor; edges 0.15 ns. VIN through the
+*         specified 1 kOhm.
+* Prints: ron_max_kohm ron_min_kohm ron_spread_kohm dtau_ns settle_err_lsb settle_move_lsb
+*         vtop_min_v vtop_max_v q_lost_fc vdiff_drift_lsb alpha_top code_offset_lsb
+*         dac_settle_ns i_vcm_ua dvcm_err_mv, in this order (definitions beside each in the
+*         control section)
+* What it runs, in full: doc/design-notes.md, Block notes, sampler bench.
+* ==========================================================================================
 
+* ---------------------------------------------------------------- include and options
+* models, options, .temp, .param vdd and vref, and the leaf cells come from the sign-off; the
+* parent netlists are included with the device under test, and the deck's own .options line
+* (rshunt) stands after it
+* ---------------------------------------------------------------- parameters
 .param tr=0.15n
 .param t0=5n
 .param ts1=380n te1=1005n
 .param ts2=1380n te2=2005n
 .param ts3=2380n te3=3005n
 
-* ---- supplies and reference ----
+* ---------------------------------------------------------------- sources
+* ---- supplies and reference
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 1
 Vref vref_s 0 {vref}
@@ -52,12 +45,12 @@ Rref vref_s vref 10
 Vrefc vrefc_s 0 {vref}
 Rrefc vrefc_s vrefc 10
 
-* ---- input: full-scale step up, down, up again, through the specified 1 kOhm ----
+* ---- input: full-scale step up, down, up again, through the specified 1 kOhm
 Vin vsrc 0 dc 0 PWL(0 0 {t0} 0 {t0+tr} 1.0 {te1+0.5n} 1.0 {te1+0.5n+tr} 0
 + {te2+0.5n} 0 {te2+0.5n+tr} 1.0)
 Rin vsrc vin 1k
 
-* ---- clock: rising edges 0.5 ns before each sampling edge (ts = 380 ns + k x 62.5 ns) ----
+* ---- clock: rising edges 0.5 ns before each sampling edge (ts = 380 ns + k x 62.5 ns)
 Vclk clk_s 0 PULSE(0 {vdd} 4.5n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_s clk 50
 * cmp_en as the controller drives it, one cycle ahead and 1 ns after a rising CLK edge: high
@@ -70,7 +63,9 @@ Vcen cmp_en_s 0 PWL(0 0 {ts1-62n} 0 {ts1-62n+tr} {vdd} {ts1+563n} {vdd} {ts1+563
 Rcen cmp_en_s cmp_en 200
 Rtrk trk vdda 10k
 
-* ---- controls: causal order at each sampling edge ----
+* ---- controls: causal order at each sampling edge (top_on falls at ts, in_on at ts + 0.5 ns,
+*      dac_en rises at ts + 1 ns; 625 ns later dac_en falls, and 0.5 ns after it top_on and
+*      in_on rise)
 Vtop top_on_s 0 PWL(0 {vdd} {ts1} {vdd} {ts1+tr} 0 {te1+0.5n} 0 {te1+0.5n+tr} {vdd}
 + {ts2} {vdd} {ts2+tr} 0 {te2+0.5n} 0 {te2+0.5n+tr} {vdd}
 + {ts3} {vdd} {ts3+tr} 0)
@@ -96,7 +91,7 @@ Rinonb in_onb_s in_onb 200
 Rden dac_en_s dac_en 200
 Rdenb dac_enb_s dac_enb 200
 * ---- code: the MSB trial, then the code nearest the input; bits change 1 ns after the rising
-*      CLK edge, each through its own resistor ----
+*      CLK edge, each through its own resistor
 * d9: 1 through conversion 1 (trial, then 1023), in cycles 0 to 5 of conversion 2, and through
 * conversion 3
 Vd9 d9_s 0 PWL(0 {vdd} {ts2+375.5n} {vdd} {ts2+375.5n+tr} 0 {te2+10n} 0 {te2+10n+tr} {vdd})
@@ -113,12 +108,13 @@ Rd2 dl_s d2 1k
 Rd1 dl_s d1 1k
 Rd0 dl_s d0 1k
 
-* ---- vcm disturbance for the DR3 case: 0.25 V x 2.4 pF drawn through 1 kOhm ----
+* ---- vcm disturbance for the DR3 case: 0.25 V x 2.4 pF drawn through 1 kOhm (the array's
+*      draw for a quarter-scale step)
 Vkick kick_s 0 PWL(0 0.25 {ts3-10n} 0.25 {ts3-10n+tr} 0)
 Ckick kick_s kick_c 2.4p
 Rkick kick_c vcm 1k
 
-* ---- trim: code 63, hs = 1 (t6 = 0, t5..t0 = 1), each bit through 10 kOhm ----
+* ---- trim: code 63, hs = 1 (t6 = 0, t5..t0 = 1), each bit through 10 kOhm
 Rt6 t6 0 10k
 Rt5 t5 vdda 10k
 Rt4 t4 vdda 10k
@@ -128,12 +124,12 @@ Rt1 t1 vdda 10k
 Rt0 t0 vdda 10k
 Rhs hs vdda 10k
 
-* ---- device under test ----
+* ---------------------------------------------------------------- device under test
 .include spice/cdac.spice
 Xsmp vdda 0 vin bus vtop vdum vcm top_on top_onb in_on in_onb sampler
 Xdac vdda 0 vref bus vtop vdum d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_en dac_enb cdac
 Xvcm vrefc 0 vcm vcm
-* ---- Ron test path: the same sampler and one dac_sw, held in tracking (DC sweep only) ----
+* ---- Ron test path: the same sampler and one dac_sw, held in tracking (DC sweep only)
 Rinr vsrc vinr 1k
 Xsmpr vdda 0 vinr busr vtopr vdumr vcmr hir lor hir lor sampler
 Xswr vdda 0 vref busr bpr lor lor hir dac_sw
@@ -147,7 +143,7 @@ Rcmr vcmr_s vcmr 1k
 Itest 0 bpr dc 10u
 Crt bpr 0 1p
 * ---- next stage: the comparator as in the macro (inp = vdum, inn = vtop), with its bias and
-*      phases from the transistor clkgen; its outputs drive the controller's input (~5 fF) ----
+*      phases from the transistor clkgen; its outputs drive the controller's input (~5 fF)
 .include spice/comparator.spice
 Xbias vdda 0 vbn vbp bias
 Xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb ctop_on ctop_onb
@@ -170,11 +166,14 @@ Cdc2 dcmpb 0 5f
 + v(xcmp.xcore.tail)=0.1 v(xcmp.ldp)=0.55 v(xcmp.ldn)=0.55
 + v(vcm)=0.58 v(vtop)=0.58 v(vdum)=0.58
 
+* ---------------------------------------------------------------- options
 * vlsb (the LSB array's top-plate node) has no DC path by design; at ss_cold the operating
 * point fails without one. 1e12 Ohm from each node to ground: 1 pA at 1 V, under 1e-4 fC in a
 * 62.5 ns cycle, far below the q_lost_fc it must not mask. (1e13 Ohm left the operating point
 * failing at ss_cold once the comparator and its bias were on vtop and vdum.)
 .options rshunt=1e12
+
+* ---------------------------------------------------------------- probes and control
 .csparam vddc={vdd}
 .csparam vref_cs={vref}
 .save v(vsrc) v(vin) v(bus) v(vtop) v(vdum) v(vcm) v(dac_en) v(clk) v(d9) v(d8)
@@ -182,7 +181,7 @@ Cdc2 dcmpb 0 5f
 
 .control
 set noaskquit
-* ---------- 1. Ron(VIN) of input TG + bus leg ----------
+* ---- 1. Ron(VIN) of input TG + bus leg
 dc vin 0 1.0 0.05
 let ron = (v(bpr) - v(vinr)) / 10u
 let ronmax = vecmax(ron)
@@ -198,7 +197,7 @@ echo "ron_spread_kohm = $&ron_spread_kohm"
 echo "dtau_ns = $&dtau_ns"
 alter itest dc=0
 
-* ---------- 2. transient ----------
+* ---- 2. transient
 tran 0.1n 3380n 0 1n
 let lsb = 1.0/1024
 let vhalf = 0.5*vddc

@@ -15,14 +15,21 @@ Prints: code_error_max (LSB), exact_misses (levels 0.3 LSB or more from a transi
 not read exactly their ideal code), cal_cycles (reset release to CAL_DONE), i_vdda_ua and
 i_vref_ua (averages over seven whole conversions, from the transient), noise_uv (the injected
 noise, input-referred), and setting (1 when ngspice ran through on its first integration
-setting). model_diff_max is not printed: the real-number model is not built yet.
+setting).
+
+model_diff_max: the same levels through the real-number model (model/tulsar_model.sv), whose
+parameters come from block runs that this bench makes itself at its corner
+(python/tulsar_meas/blocks.py: cdac_array's capacitors, the comparator's offset and trim step,
+the tracking lag; the noise estimate above); the largest |model code - transistor code|.
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+from tulsar_meas import blocks  # noqa: E402
 from tulsar_meas import codes as cd  # noqa: E402
 from tulsar_meas import figures as fg  # noqa: E402
+from tulsar_meas import model  # noqa: E402
 from tulsar_meas import noise  # noqa: E402
 from tulsar_meas import run  # noqa: E402
 
@@ -138,6 +145,23 @@ def body():
     print(f"# current averages over {span} cycles, from the first to the last sampling instant")
     print(f"i_vdda_ua = {-v['idd'] * 1e6:.2f}")
     print(f"i_vref_ua = {-v['iref'] * 1e6:.2f}")
+
+    # the real-number model on the same levels, from this bench's own block runs
+    x0, step, _ = blocks.comparator(d)
+    taus = blocks.tracking(d)
+    caps = blocks.read_caps(d, "caps")
+    model.write_params(os.path.join(d, "params.txt"), caps, x0, step, vn, taus, blocks.kelvin(), [
+        f"tulsar model parameters at {run.env('SIGNOFF_CORNER')} (written by benches/staircase.py)",
+        "capacitors: caps.log; comparator: cmpoffset.log, cmpnoise.log; tracking: tracking.log"])
+    with open(os.path.join(d, "levels.txt"), "w") as fh:
+        fh.write("".join(f"{x:.9f}\n" for x in vins))
+    mvvp = model.build(d)
+    trim, mcodes = model.parse_codes(model.simulate(d, mvvp, "params.txt", "model_levels.txt", "levels",
+                                                    "+levels=levels.txt", "+tulsar_seed=1"))
+    if len(mcodes) != len(codes):
+        raise run.BenchError(f"the model converted {len(mcodes)} levels of {len(codes)}")
+    print(f"# model: trim code {trim}; codes " + " ".join(str(c) for c in mcodes))
+    print(f"model_diff_max = {max(abs(a - b) for a, b in zip(mcodes, codes))}")
 
 
 if __name__ == "__main__":

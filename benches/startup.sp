@@ -1,17 +1,33 @@
 startup: bias start-up on a 10 us supply ramp, against the same bias placed in its running state
-* Hand-written bench. VDDA ramps 0 -> vdd in 10 us through 10 Ohm. The bias is loaded by one
-* NMOS mirror (w=1u l=2u on vbn) and one PMOS mirror (w=4u l=2u on vbp), each into 500 kOhm (about
-* half the supply across the mirror at 1 uA), and by the gates that it drives in the macro, with
-* their channels on and drain and source at the rail (gate capacitance at its largest):
-*   vbn: comparator_core's stage-1 tail XMT (24 x 1u/2u) and trim_dac's replica tail XRT (6 x 1u/2u)
-*   vbp: comparator_core's stage-2 bias XM14 (3 x 4u/2u)
-* (the bias's own cells carry the lines' estimated wire loads).
+* ==========================================================================================
+* Bench : startup (bias, spice/bias.spice), hand-written deck
+* DUT   : the bias block, with the loads below
+* Drives: VDDA ramps 0 -> vdd in 10 us through 10 Ohm.
+* Loads : one NMOS mirror (w=1u l=2u on vbn) and one PMOS mirror (w=4u l=2u on vbp), each into
+*         500 kOhm (about half the supply across the mirror at 1 uA), and the gates that the
+*         bias drives in the macro, with their channels on and drain and source at the rail
+*         (gate capacitance at its largest):
+*           vbn: comparator_core's stage-1 tail XMT (24 x 1u/2u) and trim_dac's replica
+*                tail XRT (6 x 1u/2u)
+*           vbp: comparator_core's stage-2 bias XM14 (3 x 4u/2u)
+*         (the bias's own cells carry the lines' estimated wire loads).
+* Prints: bias_error_pct (the larger error of the two mirror currents at tcross + 2 us against
+*         their Iref, in %; 100 if either Iref is under 0.1 uA), startup_off_pct (the start-up
+*         injector XMS's current at 40 us, in % of XM1's), i_bias_ua (NMOS mirror current at
+*         tcross + 2 us), i_final_ua (the same at 40 us), i_ref_ua (Iref of the NMOS mirror)
+* ==========================================================================================
 * tcross = 10 us x 1.08 / vdd is computed from the PWL's top (its source node), not from a
 * crossing of v(vdda), so it also holds at ss_cold where vdd = 1.08 V.
 * Iref comes from a separate operating point of the same circuit at the full supply, with
 * .nodeset placing the loop in its running state: a bias that never starts fails.
+
+* ---------------------------------------------------------------- include and options
+* models, options, .temp, .param vdd, and the leaf cells come from the sign-off
+* ---------------------------------------------------------------- sources
 Vsup vsup 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsup vsup vdda 10
+
+* ---------------------------------------------------------------- device under test
 Xbias vdda 0 vbn vbp bias
 * output mirrors into their loads
 XMLN dn vbn 0 0 sg13_lv_nmos w=1u l=2u
@@ -23,6 +39,8 @@ XGMT 0 vbn 0 0 sg13_lv_nmos w=24u l=2u ng=24
 XGRT 0 vbn 0 0 sg13_lv_nmos w=6u l=2u ng=6
 XGM14 vdda vbp vdda vdda sg13_lv_pmos w=12u l=2u ng=3
 .nodeset v(vbn)=0.35 v(vbp)=0.75
+
+* ---------------------------------------------------------------- probes and control
 .control
 save v(vsup) v(vdda) v(dn) v(dp) v(vbn) v(vbp) @n.xbias.xms.nsg13_lv_nmos[ids] @n.xbias.xm1.nsg13_lv_nmos[ids] i(vsup)
 * reference: running state at the full supply (DC value of Vsup), from the nodeset
@@ -45,6 +63,8 @@ meas tran vp40 find v(dp) at=40u
 meas tran ims40 find @n.xbias.xms.nsg13_lv_nmos[ids] at=40u
 meas tran im140 find @n.xbias.xm1.nsg13_lv_nmos[ids] at=40u
 meas tran idd_avg avg i(vsup) from=30u to=40u
+* the start-up curve for the datasheet (doc/plot_curves.py reads it from the run folder)
+wrdata startup_wave.txt v(vsup) v(vdda) v(dn) v(dp)
 let in2 = (va2 - vn2) / 500e3
 let ip2 = vp2 / 500e3
 let in40 = (va40 - vn40) / 500e3

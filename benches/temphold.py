@@ -92,17 +92,13 @@ def fixed(tag, code, vdd):
     return [f"set fixc = {code}"] + set_code("fixc", True, vdd) + offset(tag, "fixc")
 
 
-def body():
-    d = run.run_dir()
-    vdd = float(run.env("SIGNOFF_VDD"))
-    t_corner = float(run.env("SIGNOFF_TEMP"))
-    run.write_spiceinit(d)
-    lines = run.deck_head(f"* tulsar temphold bench at {run.env('SIGNOFF_CORNER')} (deck written by benches/temphold.py)",
-                          PARENTS)
-    lines += [
+def sources(vdd, vref):
+    """The deck's sources: supply, reference, inputs (inn moved by the offset search), trim
+    lines, and the comparator's phases held in its amplify state."""
+    return [
         "* ---- sources: supply, reference, inputs (inn moved by the offset search), trim lines",
         f"vvdda vdda 0 {vdd}",
-        "vvref vref_s 0 1.0", "rvref vref_s vref 1",
+        f"vvref vref_s 0 {vref}", "rvref vref_s vref 1",
         f"vinp inp_s 0 {VCM}", "rinp inp_s inp 1k",
         f"vinn inn_s 0 {VCM}", "rinn inn_s inn 1k",
         *[f"vt{i} t{i} 0 0" for i in range(7)], "vhs hs 0 0",
@@ -112,6 +108,17 @@ def body():
         "vpl pl_s 0 0", "rpl pl_s phi_lat 100", f"vplb plb_s 0 {vdd}", "rplb plb_s phi_latb 100",
         "*      equalisation off (it shorts ldp-ldn and s2p-s2n only at the start of the phase)",
         "vpe pe_s 0 0", "rpe pe_s phi_eq 100", f"vpeb peb_s 0 {vdd}", "rpeb peb_s phi_eqb 100",
+    ]
+
+
+def body():
+    d = run.run_dir()
+    vdd = float(run.env("SIGNOFF_VDD"))
+    t_corner = float(run.env("SIGNOFF_TEMP"))
+    run.write_spiceinit(d)
+    lines = run.deck_head(f"* tulsar temphold bench at {run.env('SIGNOFF_CORNER')} (deck written by benches/temphold.py)",
+                          PARENTS)
+    lines += sources(vdd, 1.0) + [
         "* ---- blocks, in the cal bench's order (bias, clkgen, comparator), so that a seed draws the",
         "*      same mismatch as there; clkgen stands unpowered (its latches would leave the",
         "*      operating point ambiguous) and drives nothing",

@@ -30,7 +30,10 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
        signal-dependent tau near fs/2.
      - high
      - Flatness budget 0.23 kOhm for TG plus bus leg at every corner; long-L TG, kn ~ kp.
-     - row sampler_ron_flatness; the model's two SNDRs come with the model (pending).
+     - row sampler_ron_flatness; the model bench's sndr_db (row model_sndr, with the lag
+       tau(v) measured through 1 kOhm) and sndr_notrack_db beside it. The flatness row is met
+       and the SNDR row is not: the bus's capacitance, not Ron alone, sets tau(v) (design
+       notes; pending row tulsar:spec:model_sndr).
    * - DR2
      - Top plate below ground opens the off top switch.
      - high
@@ -62,7 +65,11 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
      - DNL from a coarse, noisy ramp overstates the worst code.
      - medium
      - Transitions by bisection on the noiseless model.
-     - not built yet: the model (pending key model).
+     - model bench: all 1023 transitions by bisection of VIN through the whole model (its
+       controller included), noise off, 20 capacitor draws, endpoint fit; rows model_dnl,
+       model_inl; tests of the measurement in python/tests/test_adc.py (a known wide and a
+       known narrow code, offset and gain removed, garbled input); planted fault
+       lsb_termination, caught by model_dnl.
    * - DR8
      - CI time has no margin.
      - medium
@@ -88,7 +95,9 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
      - The gated SNDR leaves out the sampler's tracking distortion.
      - medium
      - The model's sndr_db includes the TG's tracking lag; the figure without it beside it.
-     - not built yet: the model (pending key model).
+     - model bench: row model_sndr judges sndr_db (a continuous lag dv/dt = (vin - v)/tau(v)
+       in model/tulsar_analog.sv, tau(v) from the sampler's block run at each corner);
+       sndr_notrack_db printed beside it (datasheet, section 3).
    * - R2-4
      - A bias that never starts passes the start-up row.
      - high

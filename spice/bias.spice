@@ -1,8 +1,11 @@
-* bias: NMOS beta multiplier (K = 4) with an rppd resistor and a self-releasing start-up.
-* Hand-written. Branch current Ib = 2 uA: an sg13_lv_nmos w=1u l=2u with its gate at vbn
-* sinks Ib/2 = 1 uA, an sg13_lv_pmos w=4u l=2u with its gate at vbp sources 1 uA (typical).
-* Supply current: 2 x Ib + the start-up sense branch (well under 1 uA).
-*
+* ==========================================================================================
+* bias -- NMOS beta multiplier (K = 4) with an rppd resistor and a self-releasing start-up
+*         (tulsar, IHP SG13G2, sg13_lv)
+* Ports : vdda vssa vbn vbp
+* Role  : the macro's bias lines: an sg13_lv_nmos w=1u l=2u with its gate at vbn sinks 1 uA,
+*         an sg13_lv_pmos w=4u l=2u with its gate at vbp sources 1 uA (typical).
+*         Hand-written.
+* ==========================================================================================
 * Loop: branch A = XM3 (PMOS mirror) -> XM1 (NMOS diode, vbn);
 *       branch B = XM4 (PMOS diode, vbp) -> XM2 (K = 4 x XM1) -> XR1 -> vssa.
 * One diode per branch, so the loop keeps headroom at 1.08 V and -40 C (Vgs_n + Vsd_p).
@@ -10,10 +13,7 @@
 * vbp (turns the PMOS on) into vbn (turns the NMOS on). Once running, XMPD (gate at vbn)
 * sinks more than XMPU can source, ns falls to vssa and XMS sits at Vgs = -V(vbn):
 * fully off, so it adds no current to the loop after release.
-* No cascodes (no headroom for them at 1.08 V): the unit current moves about +/-4% over
-* 1.08 to 1.32 V at tt (channel-length modulation of XM2 and XM3).
-* Run (startup bench, schematic): unit current 1.12 uA tt, 0.72 uA ss_cold, 1.59 uA ff_hot
-* (NMOS mirror with about half the supply across it); bias alone 4.2 / 2.7 / 6.2 uA.
+* Design rationale: doc/design-notes.md, Block notes, bias.
 .subckt bias vdda vssa vbn vbp
 * branch A
 XM3 vbn vbp vdda vdda sg13_lv_pmos w=8u l=2u ng=2   ; 2 x (4u/2u): mirrors XM4 1:1; long L for output resistance

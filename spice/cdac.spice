@@ -1,7 +1,12 @@
-* cdac: capacitive DAC of tulsar (parent; .included by benches, never listed as a cell).
-* Hand-written. The split array (cdac_array) with one three-way bottom-plate switch (dac_sw)
-* on each of its 11 plate nets. The termination unit's switch has d tied to vssa: it samples
-* the bus while tracking and goes to vssa during the conversion.
+* ==========================================================================================
+* cdac -- capacitive DAC of tulsar (IHP SG13G2 cap_cmim, sg13_lv switches)
+* Ports : vdda vssa vref bus vtop vdum d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_en dac_enb
+* Role  : the split array (cdac_array) with one three-way bottom-plate switch (dac_sw) on each
+*         of its 11 plate nets. Parent: .included by the benches, never listed as a cell.
+*         Hand-written.
+* ==========================================================================================
+* The termination unit's switch has d tied to vssa: it samples the bus while tracking and goes
+* to vssa during the conversion.
 * Switch scale k (dac_sw's parameter) follows the plate: 16 8 4 2 1 on the MSB array, where each
 * plate's tracking current flows through its own leg. The LSB array's plates move together with
 * vlsb while tracking (their legs carry little current), and each weighs 1/32 of its MSB

@@ -1,41 +1,21 @@
-* clkgen: comparator phases and the sampling-edge sequence, from sg13_lv gates.
-* Hand-written. Inputs clk (16 MHz, 50%), trk (from the controller: high while tracking) and
-* cmp_en (from the controller: clock the comparator in the next cycle), all at vdda levels.
-* All gates are static CMOS built below from sg13_lv devices.
-*
-* Phases: phi_amp high while clk is high (comparator stage 2 on), phi_lat high while clk is
-* low (latch regenerates), in the cycles that the controller reads only. Each phase is gated
-* by the other pair being fully off (true output low AND complement high, sensed on the
-* output nets), so neither pair of one phase moves towards "on" before both nets of the
-* other phase are off: non-overlap by construction, its width being the gate delays.
-*
-* Comparator clock enable: cmp_en comes from the controller's register one cycle ahead (high
-* through cycle k-1 when cycle k is read) and changes just after rising clk edges. A latch
-* transparent while clk is low (en_a) takes it in the low half before cycle k and holds it
-* through cycle k's high half, where it gates phi_amp; a second latch, transparent while clk
-* is high (en_l), takes en_a through cycle k's high half and holds it through the low half,
-* where it gates phi_lat. Each phase so sees an enable that cannot move while the phase can
-* be on: no runt pulse, whatever the controller's clock-to-output delay. The delay cells on
-* cmp_en and between the latches give each latch a hold margin of a delay cell (~0.3 ns at
-* ff_hot) over its closing edge. With cmp_en low, stage 2 stays off and the latch stays in
-* reset (dcmp holds), so cycles that nothing reads cost no decision and no current.
-*
-* Equalisation: phi_eq is high for the first 12 to 24 ns of each amplify phase (the DAC's
-* settling time; eq_ns 16.5 / 23.6 / 12.3 at tt / ss_cold / ff_hot, clkgen bench, schematic),
-* while the comparator shorts its stage-1 and stage-2 outputs.
-*
-* Sampling edge (trk falls); each step starts only when the previous pair has FULLY
-* switched (true output low AND complement high, sensed on the output nets):
-*   top_on falls, top_onb rises (top TGs and short switch open)  <- trk
-*   in_on falls, in_onb rises (input TG opens)    <- top pair open, through a delay cell
-*   dac_en rises, dac_enb falls (drivers released) <- input pair open, through a delay cell
-* Tracking edge (trk rises): dac_en falls first (<- trk), then top_on rises once the dac pair
-* has fully switched back, and in_on follows the top pair.
-* The delay cells set each step's margin (>= 0.3 ns at ff_hot); the order itself comes from
-* the gates, not from the sizing.
-* Run (clkgen bench, schematic, loads as capacitors): step margins 0.69 / 0.52 / 1.05 ns and
-* phase non-overlap 0.33 / 0.22 / 0.56 ns at tt / ff_hot / ss_cold; 4.7 uA average at tt,
-* 16 MHz, one sampling edge a microsecond. Pair skew (true to complement) under 30 ps at tt.
+* ==========================================================================================
+* clkgen -- comparator phases and the sampling-edge sequence of tulsar (IHP SG13G2, sg13_lv)
+* Ports : vdda vssa clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb top_on
+*         top_onb in_on in_onb dac_en dac_enb
+* Role  : the comparator's clock phases from clk, gated by cmp_en, and the switches' sampling
+*         and tracking edges from trk, in causal order.
+*         Hand-written.
+* ==========================================================================================
+* Inputs from the controller, at vdda levels: clk (16 MHz, 50%), trk (high while tracking) and
+* cmp_en (clock the comparator in the next cycle). Static CMOS gates of sg13_lv devices, below.
+* phi_amp high while clk is high (stage 2 on), phi_lat while clk is low (latch regenerates), in
+* the cycles that the controller reads only; each phase is gated by the other pair being fully
+* off, so non-overlap holds by construction. phi_eq: high from the start of each amplify phase
+* through the DAC's settling, while the comparator shorts its stages' outputs.
+* Sampling edge (trk falls): top pair, input pair, dac pair, each once the previous pair has
+* fully switched; tracking edge: dac pair, top pair, input pair. The order comes from the
+* gates; the delay cells set the margins.
+* Design rationale: doc/design-notes.md, Block notes, clkgen.
 
 * ---- gates (local to this block)
 * inverter; default is the small internal size (PMOS 2x for equal edges)
@@ -109,7 +89,8 @@ Xbt1 trk trkb_i vdda vssa clkgen_inv
 Xbt2 trkb_i trk_i vdda vssa clkgen_inv
 
 * ---- comparator clock enable: delay, latch while clk is low (en_a), delay, latch while clk
-*      is high (en_l)
+*      is high (en_l); each delay cell gives the latch after it a hold margin of one delay cell
+*      over its closing edge, whatever the controller's clock-to-output delay
 Xye cmp_en en_d vdda vssa clkgen_dly
 Xla en_d clkb_i clk_i en_a vdda vssa clkgen_lat
 Xya en_a en_ad vdda vssa clkgen_dly
@@ -139,7 +120,8 @@ Xe2 eq_sl eq_slb vdda vssa clkgen_inv
 Xen phi_amp eq_slb eq_ab vdda vssa clkgen_nand2
 Xde eq_ab phi_eq phi_eqb vdda vssa clkgen_drv wn=0.5u wp=1u
 
-* ---- sampling sequence
+* ---- sampling sequence (each step waits for the previous pair to have fully switched; the
+*      delay cells set the steps' margins, not their order)
 * top_on = trk AND (dac pair released)
 Xod dac_en dac_enb dac_off vdda vssa clkgen_open
 Xnt trk_i dac_off top_ab vdda vssa clkgen_nand2

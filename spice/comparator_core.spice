@@ -1,40 +1,23 @@
-* comparator_core: switched-opamp comparator (preamplifier of two stages, dynamic latch, SR latch).
-* Hand-written. After the switched-opamp comparator of Vega de la Cruz, "A Switched Opamp
-* Comparator to Improve the Conversion Rate of Low-Power Low-Voltage Successive Approximation
-* ADCs", chapter 5.3: the output stage of the preamplifier is switched on only while the
-* latch is in reset, and it drives the latch directly (no switches between them).
-*
-* dcmp = 1 when inp > inn. ldp/ldn are stage 1's load nodes: ldp rises with inp - inn.
-* The trim DAC sinks its currents at ldp/ldn (current into ldp lowers ldp, like lowering inp).
-*
-* Stage 1 (static): NMOS pair 64u/1u in weak inversion (gm1 ~ Id/(n kT/q), so the trim step
-*   tracks kT/q), 24 uA tail from vbn. Load: PMOS diode (10 fingers) in parallel with a
-*   cross-coupled PMOS (5 fingers): positive-loop gain 5/10 = 0.5 at balance, set by the finger
-*   ratio at equal Vsg, so it holds at every corner (bench: loop_gain 0.501 at tt and ff_hot).
-* Stage 2 (class A, switched): PMOS common-source drivers, gates at ldn/ldp, sources on the
-*   PMOS rail switch (phi_ampb) to vdda. Loads: NMOS diode (sets the output common mode) in
-*   parallel with an NMOS current sink (2 uA of each driver's ~8 uA at tt, so the diode's gm
-*   is lower than it would be alone and the stage gains more). The sinks mirror a diode fed
-*   from vbp. All NMOS sources meet at s2s, which the NMOS rail switch (phi_amp) returns to
-*   pin vss2: with phi_amp low the whole stage, its bias branch too, draws nothing. While
-*   stage 2 is off its outputs float and hold the amplified difference on their capacitance for the latch.
-* Latch: NMOS-input StrongARM on s2p/s2n (common mode ~0.6 V), tail on phi_lat (regenerates
-*   while CLK is low), PMOS reset of all four internal nodes while phi_lat is low (CLK high).
-*   The input pair is L = 0.5 um for a lower Vth at ss, -40 C.
-* SR: cross-coupled NOR pair on the buffered latch outputs lpb/lnb (both low in reset: holds),
-*   so dcmp keeps its value through the next rising CLK edge; inverters buffer dcmp/dcmpb.
-* phi_latb is not used inside the core (the PMOS reset devices take phi_lat directly).
-* Equalisation: phi_eq/phi_eqb short ldp to ldn and s2p to s2n at the start of each amplify
-*   phase, while the DAC settles, so a decision carries no memory of the previous trial
-*   (comparator bench memory_mv; without it, added capacitance on s2p/s2n left mV of memory).
-*
-* Currents (schematic, comparator bench at tt, signoff sim): stage 1 24.5 uA static; stage 2
-* 18.8 uA while on.
-* Drawn in layout/comparator_core.tcl: its benches simulate the extracted core, so this
-* schematic carries no estimated wire loads.
+* ==========================================================================================
+* comparator_core -- switched-opamp comparator of tulsar: two-stage preamplifier, dynamic latch,
+*                    SR latch (IHP SG13G2, sg13_lv)
+* Ports : vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb ldp ldn
+*         dcmp dcmpb
+* Role  : one decision a clocked cycle for the successive approximation: dcmp = 1 when inp > inn.
+*         Hand-written.
+* ==========================================================================================
+* After the switched-opamp comparator of Vega de la Cruz, "A Switched Opamp Comparator to
+* Improve the Conversion Rate of Low-Power Low-Voltage Successive Approximation ADCs", chapter
+* 5.3: the preamplifier's output stage is on only while the latch is in reset, and drives the
+* latch directly. ldp/ldn are stage 1's load nodes, where the trim DAC sinks its currents
+* (ldp rises with inp - inn; current into ldp lowers it, like lowering inp). Stage 2 returns
+* through pin vss2. phi_latb is not used inside. Drawn in layout/comparator_core.tcl: its
+* benches simulate the extracted core, so this schematic carries no estimated wire loads.
+* Design rationale: doc/design-notes.md, Block notes, comparator_core.
 .subckt comparator_core vdda vssa vss2 inp inn vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb
 + ldp ldn dcmp dcmpb
-* ---- stage 1
+* ---- stage 1 (static): NMOS pair in weak inversion on a tail from vbn; PMOS diode load with a
+*      cross-coupled pair beside it, whose finger ratio sets the positive-loop gain
 XM1 ldn inp tail vssa sg13_lv_nmos w=64u l=1u ng=16    ; 16 x 4u fingers, W/L = 64: weak inversion at every corner, so gm1 ~ Id/(n kT/q) and the trim step tracks kT/q
 XM2 ldp inn tail vssa sg13_lv_nmos w=64u l=1u ng=16    ; twin of XM1
 XMT tail vbn vssa vssa sg13_lv_nmos w=24u l=2u ng=24   ; 24 x the 1u/2u vbn unit (same 1u finger, so it tracks the trim unit current): 24 uA nominal
@@ -42,7 +25,10 @@ XM3 ldp ldp vdda vdda sg13_lv_pmos w=5u l=0.5u ng=10   ; diode load, 10 x 0.5u f
 XM4 ldn ldn vdda vdda sg13_lv_pmos w=5u l=0.5u ng=10   ; twin of XM3
 XM5 ldp ldn vdda vdda sg13_lv_pmos w=2.5u l=0.5u ng=5  ; cross-coupled, 5 x 0.5u fingers: loop gain 0.5 (limit 0.8)
 XM6 ldn ldp vdda vdda sg13_lv_pmos w=2.5u l=0.5u ng=5  ; twin of XM5
-* ---- stage 2
+* ---- stage 2 (class A, switched by phi_amp/phi_ampb): PMOS drivers into NMOS diode loads;
+*      a sink beside each diode takes part of the driver current, so the diode's gm is lower
+*      and the stage gains more. Off, the stage draws nothing and its outputs hold the
+*      amplified difference for the latch
 XSP s2t phi_ampb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4  ; PMOS rail switch: ~10 mV drop at 20 uA
 XM7 s2p ldn s2t vdda sg13_lv_pmos w=3u l=0.5u ng=6     ; driver, 6 fingers of the stage-1 diode's finger: 0.6 x the diode current
 XM8 s2n ldp s2t vdda sg13_lv_pmos w=3u l=0.5u ng=6     ; twin of XM7
@@ -53,7 +39,9 @@ XM12 s2n nb2 s2s vssa sg13_lv_nmos w=2u l=2u ng=2      ; twin of XM11
 XM13 nb2 nb2 s2s vssa sg13_lv_nmos w=3u l=2u ng=3      ; sink bias diode, 3 fingers at 1 uA each
 XM14 nb2 vbp vdda vdda sg13_lv_pmos w=12u l=2u ng=3    ; 3 x the 4u/2u vbp unit: 3 uA into XM13 while stage 2 is on
 XSN s2s phi_amp vss2 vssa sg13_lv_nmos w=4u l=0.13u ng=2   ; NMOS rail switch: returns all of stage 2 through vss2
-* ---- dynamic latch (StrongARM)
+* ---- dynamic latch (StrongARM): regenerates while phi_lat is high (CLK low), all four
+*      internal nodes reset to vdda while it is low; input pair L = 0.5 um for a lower Vth at
+*      ss, -40 C
 XL1 lt phi_lat vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2    ; tail, on while CLK is low
 XL2 xp s2p lt vssa sg13_lv_nmos w=2u l=0.5u ng=2          ; input, gate at stage 2's output; small gate load on s2p
 XL3 xn s2n lt vssa sg13_lv_nmos w=2u l=0.5u ng=2          ; twin of XL2

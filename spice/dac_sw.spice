@@ -1,36 +1,18 @@
-* dac_sw: three-way bottom-plate switch of one capacitor group, with its drivers (tulsar,
-* IHP SG13G2). Hand-written.
-*
+* ==========================================================================================
+* dac_sw -- three-way bottom-plate switch of one capacitor group, with its drivers (tulsar,
+*           IHP SG13G2, sg13_lv)
+* Ports : vdda vssa vref bus bp d dac_en dac_enb; parameter k (switch scale)
+* Role  : ties a group's bottom plate bp to the bus while tracking, and to vref or vssa by its
+*         bit d during the conversion.
+*         Hand-written.
+* ==========================================================================================
 *   dac_en = 0: bp -> bus through a TG (tracking, the bus leg)
 *   dac_en = 1: bp -> vref (PMOS) if d = 1, bp -> vssa (NMOS) if d = 0
-*
-* Sampling edge (dac_enb falls), in this order, each step one gate after the last:
-*   1. ground driver on (d = 0): gn = NOR(dac_enb, d), straight from the input;
-*   2. leg NMOS off: bn = INV(en_ok), en_ok = INV(dac_enb);
-*   3. leg PMOS off: bpg = INV(bn);
-*   4. vref driver on (d = 1): rp = NAND(bpg, d), so it waits for the leg's PMOS gate itself.
-* A grounded plate is held by its driver when its leg's wide PMOS turns off and dumps its
-* channel charge; a vref plate's leg is off before vref reaches it, so vref never drives the
-* bus (which would lift the grounded plates through their legs). With the earlier cross-coupled
-* NOR pair (leg off, then both drivers), every plate floated for a gate delay and the legs'
-* charge lifted them to 1.5 V, vtop to 1.39 V at ff_hot (sampler bench); with both drivers on
-* before the leg, vref lifted the bus and vtop reached 1.12 V at ss_cold. Tracking edge
-* (dac_enb rises): ground off first, then the leg closes (NMOS, then PMOS), and vref releases
-* one gate after the leg's PMOS is on (the top plate is still open then, so the short-lived path
-* from vref to the bus moves no sampled charge).
-* While d toggles (successive approximation): rp = NAND(bpg, d) = NOT d drives the vref PMOS,
-* gn = NOR(dac_enb, d) = NOT d the ground NMOS. Each switch turns off through the fast
-* network of its gate (rp rises through parallel PMOS, gn falls through parallel NMOS) and on
-* through the slow, series one, so the one turning off leads by the series-stack delay.
-* dac_en is not used inside (kept so the port list matches clkgen's pair); dac_enb alone
-* times the switch.
-* Parameter k scales the switches and their gate drivers with the plate they serve (the cdac
-* gives 16 8 4 2 1 on the MSB array), so every plate tracks with about the same R x C and no
-* small plate carries a switch sized for the MSB: the bus leg's NMOS gate tunnelling current
-* (4.5 nA/um2 at ff_hot, 1.32 V, 85 C) flows out through the 1 kOhm source and offsets the
-* sample, so NMOS gate area on the bus is kept to what flatness needs.
-* 18 devices (an earlier closed-loop version with 42 made the whole-macro transient too slow
-* for CI; design notes). Bodies: NMOS to vssa, PMOS to vdda.
+* dac_enb alone times the switch; dac_en is not used inside (kept so the port list matches
+* clkgen's pair). At the sampling edge, one gate after another: ground driver on, leg NMOS off,
+* leg PMOS off, vref driver on. k scales the switches and their gate drivers with the plate
+* they serve (the values: cdac). Bodies: NMOS to vssa, PMOS to vdda.
+* Design rationale: doc/design-notes.md, Block notes, dac_sw.
 .subckt dac_sw vdda vssa vref bus bp d dac_en dac_enb k=16
 
 * ---- en_ok = INV(dac_enb): drives the bn inverter
@@ -56,6 +38,8 @@ XMd3 nd1 dac_enb vdda vdda sg13_lv_pmos w={max(1u,0.25u*k)} l=0.13u ng=1  ; seri
 XMd4 gn d nd1 vdda sg13_lv_pmos w={max(1u,0.25u*k)} l=0.13u ng=1
 
 * ---- switches ----
+* all scaled by k, so every plate tracks with about the same R x C and no small plate carries
+* a switch sized for the MSB (the bus leg's NMOS gate leaks into the bus: Block notes, dac_sw)
 * bus leg TG, L = 0.3 um (above minimum: lower halo Vth; at equal width L = 0.3 to 0.5 um gave
 * the flattest Ron at ss_cold in a scratch sweep). NMOS k x 2.5 um, PMOS k x 25 um: the PMOS
 * carries mid-scale (its gate leaks ~30x less than the NMOS's), the NMOS the low end. At

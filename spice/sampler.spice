@@ -1,40 +1,21 @@
-* sampler: bottom-plate CMOS transmission-gate sampler of tulsar (IHP SG13G2, sg13_lv devices).
-* Hand-written.
-*
-* Input TG vin -> bus, on while in_on = 1: its Ron plus the bus leg in dac_sw is held flat
-* (max - min <= 0.23 kOhm over VIN 0..1 V, plan budget for tracking distortion). At 1.08 V and
-* -40 C both devices are near threshold at mid-scale, so flatness is bought with width: the
-* TG's mid-scale peak falls as 1/W. The width goes mostly to the PMOS: an sg13_lv NMOS gate
-* tunnels ~4.5 nA/um2 at ff_hot (1.32 V, 85 C) when on, a PMOS ~30x less, and that current
-* flows out through the 1 kOhm source and offsets the sample near VIN = 0. L = 0.3 um sits
-* above minimum, where the halo implant lowers Vth; at equal width L = 0.3 to 0.5 um gave the
-* lowest Ron spread at ss_cold, and 0.3 um the least gate (swept 0.13 to 1 um, scratch runs).
-*
-* Top TGs vtop -> vcm and vdum -> vcm and the short TG vtop -> vdum, on while top_on = 1. The
-* three are identical, so the charge they release at the sampling edge lands nearly alike on
-* vtop and vdum (the dummy array matches vtop's capacitance); the short makes vtop and vdum one
-* node at the edge, so a moving vcm is common mode (design review DR3). Not exactly alike: at
-* the edge vtop's array still reaches the plates, which the source holds only through 1 kOhm,
-* while vdum's dummy goes straight to vssa, so vtop moves more for the same charge.
-*
-* Bus capacitor: the bus and the plates float from the input TG's opening until the drivers
-* take the plates, and the input TG's 1000 um PMOS dumps its channel charge there as it turns
-* off (VIN = 1.0 V: the bus rose 0.38 V at ff_hot, and vtop with it). 9.6 pF of cap_cmim on the
-* bus (80 x 80 um) cuts that lift to 0.16 V, and holds the plates' node at the top switches'
-* opening, so their released charge lands more alike on vtop and vdum (the top switches' share
-* of the code offset 0.1 to 0.15 LSB smaller at ff_hot; 113 x 113 um gained under 0.02 LSB
-* more; scratch runs of the sampler bench). It loads the source while tracking: (1 kOhm + Ron)
-* x ~13 pF ~ 14 ns, over 25 time constants in the 375 ns of tracking (settle_move_lsb under
-* 0.05 at every corner). Its bottom plate (MINUS) is on vssa.
-*
-* Each control input goes through two inverters (polarity kept) so the block loads clkgen with
-* a few fF; the input TG's buffer is the larger and slower one, which only widens the causal
-* order top TGs first, then the input TG.
-*
+* ==========================================================================================
+* sampler -- bottom-plate CMOS transmission-gate sampler of tulsar (IHP SG13G2, sg13_lv)
+* Ports : vdda vssa vin bus vtop vdum vcm top_on top_onb in_on in_onb
+* Role  : tracks vin onto the DAC's bottom-plate bus, and holds the top plates vtop and vdum
+*         at vcm, joined by a short switch, until the sampling edge.
+*         Hand-written.
+* ==========================================================================================
+* Input TG vin -> bus, on while in_on = 1. Top TGs vtop -> vcm and vdum -> vcm and the short
+* TG vtop -> vdum, all three identical, on while top_on = 1. A cap_cmim bus capacitor (bottom
+* plate on vssa) holds the bus while it floats at the sampling edge. Each control input goes
+* through two inverters (polarity kept), so the block is a light load for clkgen.
 * Bodies: NMOS to vssa, PMOS to vdda.
+* Design rationale: doc/design-notes.md, Block notes, sampler.
 .subckt sampler vdda vssa vin bus vtop vdum vcm top_on top_onb in_on in_onb
 
 * ---- input TG buffers: in_on -> gin_n (NMOS gate), in_onb -> gin_p (PMOS gate) ----
+* larger and slower than the top switches' buffers, which only widens the causal order
+* (top TGs first, then the input TG)
 * first stage small: a light load for clkgen
 XMi1n in_onx in_on vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 XMi1p in_onx in_on vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
@@ -48,6 +29,9 @@ XMj2n gin_p in_onbx vssa vssa sg13_lv_nmos w=24u l=0.13u ng=12
 XMj2p gin_p in_onbx vdda vdda sg13_lv_pmos w=48u l=0.13u ng=24
 
 * ---- input TG ----
+* L = 0.3 um, above minimum where the halo implant lowers Vth: the lowest Ron spread at
+* ss_cold and the least gate (Block notes, sampler). The width goes mostly to the PMOS, whose
+* gate tunnels ~30x less than the NMOS's into the 1 kOhm source.
 * NMOS W = 100 um: carries the low end (~35 Ohm at VIN = 0, ss_cold) with 30 um2 of gate
 XMinn vin gin_n bus vssa sg13_lv_nmos w=100u l=0.3u ng=10
 * PMOS W = 1000 um: mid-scale and top; with the NMOS and the MSB bus leg, Ron 20..220 Ohm over
@@ -58,17 +42,17 @@ XMinp vin gin_p bus vdda sg13_lv_pmos w=1000u l=0.3u ng=100
 * ---- top switch buffers: top_on -> gt_n, top_onb -> gt_p ----
 XMt1n top_onx top_on vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMt1p top_onx top_on vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-* drives three 16 um NMOS gates (~180 fF)
+* drives three 8 um NMOS gates (~90 fF)
 XMt2n gt_n top_onx vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
 XMt2p gt_n top_onx vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
 XMu1n top_onbx top_onb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMu1p top_onbx top_onb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-* drives three 32 um PMOS gates (~360 fF)
+* drives three 16 um PMOS gates (~180 fF)
 XMu2n gt_p top_onbx vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
 XMu2p gt_p top_onbx vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
 
 * ---- top TGs and short switch: W 8/16 um, L = 0.3 um ----
-* Their released charge lands on vtop and vdum nearly, not exactly, alike (header), so the
+* Their released charge lands on vtop and vdum nearly, not exactly, alike (Block notes), so the
 * smaller switch leaves the smaller offset: 8/16 um read a code offset 0.07 LSB smaller than
 * 16/32 um at ff_hot with the comparator on vtop and vdum (sampler bench, scratch runs). vtop's
 * return to a moving vcm is set mostly by the 1 kOhm source and input TG that the array's
@@ -84,7 +68,9 @@ XMtsp vtop gt_p vdum vdda sg13_lv_pmos w=16u l=0.3u ng=8
 * ---- estimated wire loads ----
 * bus: one run along the 11 bottom-plate switches, ~300 um of Metal2
 XCwbus bus vssa cparasitic c=60f
-* ---- bus capacitor (header): 9.6 pF, bottom plate on vssa ----
+* ---- bus capacitor: 9.6 pF, bottom plate on vssa ----
+* holds the floating bus against the input PMOS's released channel charge, and the plates'
+* node at the top switches' opening (Block notes, sampler)
 XCbus bus vssa cap_cmim w=80u l=80u
 * vtop, vdum: from the array edge to the switches and the comparator inputs, ~50 um each
 XCwtop vtop vssa cparasitic c=10f

@@ -1,19 +1,17 @@
-* trim_dac: 7-bit offset-binary current trim at the comparator's stage-1 load, plus a half step.
-* Hand-written. Code k = t6..t0 steers k unit currents Iu into ldp and 127 - k into ldn, so the
-* total (127 Iu) and the load's common mode stay fixed. A current into ldp pulls ldp down, as
-* lowering inp does: raising the code makes dcmp = 1 less likely. hs steers a half unit into
-* ldp (hs = 1) or ldn (hs = 0): hs = 1 shifts the offset by half a step in the direction of a
-* higher code. One step (k -> k + 1) moves 2 Iu of differential current: 2 Iu / gm1 at the input.
-*
-* Units: sg13_lv_nmos fingers of 0.3u x 14u (4.2 um2, the plan's 4 um2 at least), in moderate
-* inversion (gm/Id ~14 at tt). Each binary group is ONE device of 2^i such fingers. Their gate
-* vbt comes from a unit diode of 30 fingers fed by a replica of stage 1's input pair (below), so
-* that Iu/gm1 and the step 2 Iu/gm1 are a fixed fraction of VREF: 0.311 / 0.286 / 0.326 mV at
-* tt / ss_cold / ff_hot, and x1.04 to x1.05 from -40 to 85 C at each process (operating points
-* at code 63 -> 64, nominal devices, schematic; the step of the earlier unit copied from vbn rose
-* x1.46 to x1.48). Reach 63.5 steps.
-* Current (operating point at tt, nominal devices): 9.0 uA from vdda (replica 6.0 uA, half copies
-* 3.0 uA) + 127.5 Iu = 6.3 uA through the stage-1 load = 15.3 uA; 1.04 uA from vref (the divider).
+* ==========================================================================================
+* trim_dac -- 7-bit offset-binary current trim at the comparator's stage-1 load, plus a half
+*             step (tulsar, IHP SG13G2, sg13_lv)
+* Ports : vdda vssa vbn vref ldp ldn t6 t5 t4 t3 t2 t1 t0 hs
+* Role  : cancels the comparator's offset: raising the code makes dcmp = 1 less likely.
+*         Hand-written.
+* ==========================================================================================
+* Code k = t6..t0 steers k unit currents Iu into ldp and 127 - k into ldn, so the total (127 Iu)
+* and the load's common mode stay fixed. A current into ldp pulls ldp down, as lowering inp
+* does. hs steers a half unit into ldp (hs = 1) or ldn (hs = 0): hs = 1 shifts the offset by half
+* a step in the direction of a higher code. One step (k -> k + 1) moves 2 Iu of differential
+* current: 2 Iu / gm1 at the input. Iu comes from a replica of stage 1's input pair driven by a
+* fixed fraction of VREF (below), so the step is a fixed fraction of VREF.
+* Design rationale: doc/design-notes.md, Block notes, trim_dac.
 .subckt trim_dac vdda vssa vbn vref ldp ldn t6 t5 t4 t3 t2 t1 t0 hs
 * ---- unit current from a replica of stage 1's input pair, driven by a fixed fraction of VREF
 * Why: stage 1's pair runs in weak inversion on the beta multiplier's current, which rises with
@@ -52,7 +50,8 @@ XRNM vbt nb vssa vssa sg13_lv_nmos w=4u l=4u ng=2       ; twin: sinks I_b/2 from
 * VDDA crosses 1.08 V, where the search takes its first decision (with 0.3u x 40u units on a
 * 24-finger diode at 1 uA it stood 46 % below).
 XB4 vbt vbt vssa vssa sg13_lv_nmos w=9u l=14u ng=30      ; 30 unit fingers
-* ---- binary unit groups, one device each (2^i fingers of 0.3u x 14u)
+* ---- binary unit groups, one device each (2^i fingers of 0.3u x 14u: 4.2 um2 a finger, at least
+*      the plan's 4 um2, in moderate inversion)
 XU6 u6 vbt vssa vssa sg13_lv_nmos w=19.2u l=14u ng=64     ; 64 Iu
 XU5 u5 vbt vssa vssa sg13_lv_nmos w=9.6u l=14u ng=32      ; 32 Iu
 XU4 u4 vbt vssa vssa sg13_lv_nmos w=4.8u l=14u ng=16      ; 16 Iu

@@ -1,7 +1,13 @@
-* tulsar: 10-bit 1 MS/s SAR ADC macro, analog part (hand-written parent; .included by the
-* benches, never listed as a cell). The controller rtl/tulsar_ctrl.sv drives trk, d9..d0,
-* t6..t0 and hs, and reads dcmp; in the benches it runs in ngspice through d_cosim.
-*
+* ==========================================================================================
+* tulsar -- 10-bit 1 MS/s SAR ADC macro, analog part (IHP SG13G2)
+* Ports : vdda vssa vref vin clk trk cmp_en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 t6 t5 t4 t3 t2 t1 t0
+*         hs dcmp
+* Role  : the converter's analog blocks, wired as in the macro. Parent: .included by the
+*         benches, never listed as a cell.
+*         Hand-written.
+* ==========================================================================================
+* The controller rtl/tulsar_ctrl.sv drives trk, d9..d0, t6..t0 and hs, and reads dcmp; in the
+* benches it runs in ngspice through d_cosim.
 * Pins: vdda vssa (analog 1.2 V), vref (bench reference 1.0 V), vin (0..1 V, driven through the
 * bench's 1 kOhm), clk (16 MHz), and the controller's lines at VDDA levels.
 .subckt tulsar vdda vssa vref vin clk trk cmp_en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0

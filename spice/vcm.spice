@@ -1,23 +1,19 @@
-* vcm: comparator common-mode / top-plate reference of tulsar, 0.58 x vref (IHP SG13G2).
-* Hand-written.
-*
-* rppd divider of 19 equal units, 8 from vref to vcm and 11 from vcm to vssa:
-* vcm = 11/19 vref = 0.579 vref (the plan's 0.58: vtop stays in [0.1, 1.06] V through the MSB
-* trial). Equal units in series keep the ratio to unit matching; the sheet resistance and its
-* corner spread cancel in the ratio.
-* Each unit w = 1 um, l = 20 um: ~5.3 kOhm (260 Ohm/sq x 20 sq plus heads), so the string is
-* ~100 kOhm: ~10 uA from vref at typical, under the 20 uA budget at the low-resistance corner.
-* Output resistance 8 x 11 / 19 units ~ 24 kOhm. The divider can be this weak because the
-* sampler's short switch joins vtop and vdum while tracking, so vcm still settling at the edge
-* is common mode (design review DR3).
-* Decoupling: 8 cap_cmim of 60 x 60 um, ~43 pF. The array's draw when tracking starts
-* (2.4 pF x the input step) moves vcm by ~56 mV for a full-scale step (~14 mV for a quarter
-* scale); it recovers with ~24 kOhm x 43 pF ~ 1 us. What matters at the sampling edge is vcm's
-* slope, not its level: vtop follows vcm, and the current 2.4 pF x dvcm/dt flows through the
-* plates and the 1 kOhm source and offsets the sampled plates. 43 pF keeps that slope near
-* 0.04 mV/ns at the edge (~0.1 LSB); 21.6 pF left 0.2 LSB (bench run, tt).
+* ==========================================================================================
+* vcm -- comparator common-mode / top-plate reference of tulsar, 0.58 x vref (IHP SG13G2,
+*        rppd and cap_cmim)
+* Ports : vref vssa vcm
+* Role  : the level at which the sampler's top switches hold vtop and vdum (the comparator's
+*         inputs) while tracking.
+*         Hand-written.
+* ==========================================================================================
+* rppd divider of 19 equal units, 8 from vref to vcm and 11 from vcm to vssa: vcm = 11/19 vref.
+* Equal units in series keep the ratio to unit matching; the sheet resistance and its corner
+* spread cancel in the ratio. Decoupled on cap_cmim, top plate on vcm.
+* Design rationale: doc/design-notes.md, Block notes, vcm.
 .subckt vcm vref vssa vcm
 * ---- upper leg: 8 units vref -> vcm ----
+* each unit w = 1 um, l = 20 um (~5.3 kOhm): ~10 uA from vref at typical, under the budget at the
+* low-resistance corner
 XRu1 vref nu1 vssa rppd w=1u l=20u
 XRu2 nu1 nu2 vssa rppd w=1u l=20u
 XRu3 nu2 nu3 vssa rppd w=1u l=20u
@@ -39,6 +35,7 @@ XRd9 nd8 nd9 vssa rppd w=1u l=20u
 XRd10 nd9 nd10 vssa rppd w=1u l=20u
 XRd11 nd10 vssa vssa rppd w=1u l=20u
 * ---- decoupling, top plate on vcm ----
+* 8 x 60 x 60 um (~43 pF): keeps vcm's slope small at the sampling edge (Block notes, vcm)
 XCd1 vcm vssa cap_cmim w=60u l=60u
 XCd2 vcm vssa cap_cmim w=60u l=60u
 XCd3 vcm vssa cap_cmim w=60u l=60u

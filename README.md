@@ -13,8 +13,10 @@ SystemVerilog.
 Every analog block is hand-written transistors with the reason for each size beside the
 device. The comparator core is drawn (layout/comparator_core.tcl, Magic with the kit's device
 generators) and its benches simulate the extracted core; the other blocks are judged on their
-schematics. The real-number model, the controller's bench and flow, and the datasheet are not
-built yet (signoff/pending).
+schematics. A real-number model of the whole macro (model/, SystemVerilog, with the macro's own
+pins and the very controller) takes its numbers from block runs of the transistor netlist at
+each corner; the controller goes through the kit's stock OpenROAD flow (flow/). The datasheet
+is doc/datasheet.md (pins, electrical characteristics over the corners, timing, curves).
 
 ## Block diagram
 
@@ -35,19 +37,7 @@ bias (beta multiplier + start-up) -> stage 1 tail, stage 2, trim unit
 controller (rtl/tulsar_ctrl.sv) -> d9..d0, t6..t0, hs, trk, cmp_en;  DOUT, DRDY, CAL_DONE
 ```
 
-## Pins
-
-| pin | direction | domain | description |
-|---|---|---|---|
-| VDDA, VSSA | supply | analog | 1.2 V (1.08 to 1.32 V): bias, comparator, clkgen, switch drivers |
-| VDDD, VSSD | supply | digital | the controller's cells, same value, kept apart for noise |
-| VREF | in | analog | 1.0 V reference from the bench: DAC reference switches, vcm divider, trim reference |
-| VIN | in | analog | 0 to 1.0 V, specified through a 1 kOhm source |
-| CLK | in | digital | 16 MHz, 50 % duty |
-| RST_N | in | digital | low resets (asynchronous); its release starts calibration. No glitch filter: a glitch on RST_N resets the controller and restarts calibration |
-| DOUT[9:0] | out | digital | last conversion result, floor(1024 VIN / VREF) |
-| DRDY | out | digital | one-cycle strobe when DOUT changes |
-| CAL_DONE | out | digital | high once the trim search after reset has finished |
+The pins and their timing are in the datasheet, sections 2 and 4.
 
 ## Results
 
@@ -116,15 +106,19 @@ doc/design-notes.md.
 
 Also `make corners` (the staircase at every corner), `make cal SEED=7` (start-up calibration
 with mismatch; `signoff sim` draws at least two samples, so it runs the two draws 70001 and
-70002 that seed 7 gives, and prints the offset before and after the trim for each), and
+70002 that seed 7 gives, and prints the offset before and after the trim for each),
+`make model-sndr CORNER=tt` (the real-number model at one corner: DNL, INL and SNDR with and
+without the tracking lag, and every parameter it took from that corner's block runs), and
 `make core-lvs` (DRC, LVS and extraction of the comparator core, from its Magic script).
 
-The project needs `signoff`, its sign-off tool, on PATH, with ngspice 45 (d_cosim), Icarus
-Verilog 13, Yosys with read_slang, Magic, netgen, KLayout and the IHP SG13G2 kit under
-$PDK_ROOT. `.ci/run` installs make and python3 from Debian's packages, checks that the tools
-are on PATH and that $PDK_ROOT holds the kit (a missing one fails), and runs `make test`.
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
-everything that fails stands in signoff/pending, which CI prints.
+`signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that everything that fails stands in signoff/pending, which CI
+prints. The project needs `signoff` on PATH, with ngspice 45 (d_cosim), Icarus Verilog 13, Yosys
+with read_slang, OpenROAD and OpenROAD-flow-scripts (under $FLOW_HOME, platform ihp-sg13g2),
+Magic, netgen, KLayout, numpy and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make
+and python3 from Debian's packages and numpy with pip where it is missing, checks that the
+tools are on PATH, that $PDK_ROOT holds the kit and $FLOW_HOME the platform (a missing one
+fails), and runs `make test`.
 
 ## Files
 
@@ -133,8 +127,10 @@ everything that fails stands in signoff/pending, which CI prints.
 | spice/ | one hand-written subcircuit a leaf block (bias, clkgen, vcm, sampler, dac_sw, cdac_array, comparator_core, trim_dac) and the parents comparator, cdac and tulsar; cdac_array.spice is typed out by gen_cdac_array.py |
 | layout/ | the comparator core's Magic Tcl script (writes build/layout/) and the script that draws its picture |
 | rtl/ | the controller: sequencer and one SAR register for conversion and trim search |
-| benches/ | ngspice decks (comparator, core, startup, sampler, clkgen) and command benches (staircase, cal, temphold) |
-| python/ | the benches' measurements (code error, exact codes, offsets, trim reach, comparator noise), their ngspice runner and their tests |
-| tests/ | test inputs (cases), the controller's and the offset search's tests in Icarus (rtl), planted faults (faults) |
+| model/ | the real-number model: tulsar_analog.sv (sampler, split DAC, trimmed comparator as equations) and tulsar_model.sv (the macro's pins, the controller inside) |
+| flow/ | the controller's configuration and constraints for OpenROAD-flow-scripts |
+| benches/ | ngspice decks (comparator, core, startup, sampler, clkgen), command benches (staircase, cal, temphold, model, rtl, flow) and the model's and the logic's Icarus test benches |
+| python/ | the benches' measurements (code error, exact codes, offsets, trim reach, comparator noise, DNL, INL, SNDR), the model's block runs and parameter file, their ngspice runner and their tests |
+| tests/ | test inputs (cases), the controller's, the offset search's and the model's tests in Icarus (rtl), planted faults (faults) |
 | signoff/ | the configurations (tulsar, comparator_core), the locked limits and the pending list |
-| doc/ | design reviews and their findings, design notes, the results table and its generator, pictures |
+| doc/ | datasheet, design reviews and their findings, design notes, the results and its generator, the curves and their script, pictures |

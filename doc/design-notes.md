@@ -386,3 +386,351 @@ comparator core's schematic, before the core was given its layout key, before th
 equaliser was widened and the equalisation pulse lengthened (c8e8d5b); the comparator runs were
 repeated at 08:25 with the trim DAC as committed (b3ac04a) and gave the same figures. The
 crossings were not run again on the extracted core.
+
+## Real-number model and its benches
+
+The model (model/tulsar_analog.sv, model/tulsar_model.sv) takes every number from a parameter
+file that a bench writes from block runs at its corner (python/tulsar_meas/blocks.py); the
+model bench (benches/model.py) makes 20 capacitor draws, the staircase bench one nominal set.
+
+- **Tracking lag: the bus capacitance sets tau(v), and the SNDR row is missed.** The first model
+  bench run at tt (schematic, comparator core extracted) read tau = 15.2 / 18.8 / 20.9 ns at
+  VIN 0 / 0.5 / 1.0 V and sndr_db 42.0 dB, against 60.0 dB on the same draw without the lag.
+  The plan's budget took tau = (1 kOhm + Ron) x 2.4 pF and bounded only Ron's spread (row
+  sampler_ron_flatness, met); the sampler since carries a 9.6 pF bus capacitor (the input TG's
+  charge at its opening) and a 1000 um PMOS in the input TG, so tau is about five times the
+  plan's and its spread over VIN about 5.7 ns, where the HD3 budget A w dtau / 4 <= 150 uV
+  allows about 0.4 ns. Not fixed: the row stays in signoff/pending with its attempts
+  (doc/attempts/).
+- **Icarus: a `case` on a string compares widths and fails at run time** ("%cmp/u operand width
+  mismatch"); the parameter reader uses an if-else chain of string compares.
+- **`$itor` of a 53-bit value truncates it to 32 bits**: the uniform draw of the first noise
+  source was wrong (a trim search ran to code 19 with noise on). A real cast replaced it.
+- **A negative delay in the bench's clock (`#(20 - 31.25)`) stalled the clock**: the bench
+  waited for CAL_DONE for ever. The clock now starts with a plain `#20`.
+- **The lag was not integrated up to the sampling edge**: the ODE step at trk's fall saw trk
+  already low and skipped the integration, so the bus never followed VIN in the DNL runs (the
+  bisection did not end). A flag set at trk's rise and cleared after the sampling step fixed it.
+- **Speed**: the first cut took 17 s a draw for the 1023 bisections (9 s for a sine record).
+  Precomputed weights and a 1024-entry table of the DAC's weight by code (no function call a
+  decision), the lower end of each bisection taken from the last transition, and the sine
+  written only while the model tracks: 6.2 s and 4.1 s. The rest is the controller's own
+  event cost in Icarus (about 10 us a clock cycle).
+- **A plate name the reader did not check** (`unit 9x C` went to plate 9) would have changed the
+  DAC silently; the reader now refuses it (tests/rtl/run_model.sh, garbled cases).
+- **Two benches building the core's GDS at once** (`make typ` and `make model-sndr` started
+  together) left a truncated GDS that the second sign-off could not read; run one make target
+  at a time, or `signoff sim` directly once the GDS is built.
+
+## Controller's bench and flow
+
+- **Yosys's ABC hangs with a long TMPDIR**: under the sign-off, synthesis waited on the
+  `yosys-abc` pipe until the time-out once TMPDIR had 36 characters or more (35 worked). The flow
+  bench sets a short TMPDIR under /tmp and removes it at the end.
+- **Clock root over the fanout limit**: with CTS_BUF_DISTANCE = 100 on this 130 um core the root
+  buffer drove all 16 leaf buffers (fanout 16 against the Liberty's 8); 50 um gives depth 3 and
+  no fanout violation.
+- **The flow's minimal KLayout deck reports 15 global density errors** on the bare controller
+  (Activ, GatPoly, Metal1 to TopMetal2 and their fill rules), met only with the chip's own fill.
+  The counted DRC runs without density rules; the 15 are printed as density_open.
+- **`sta::max_fanout_violation_count` crashes a fresh openroad session**; the bench runs
+  `report_check_types` first.
+- **Six clock-tree dummy loads have no parasitics after the SPEF is read** (their outputs drive
+  nothing); the bench accepts an unannotated driver only where its net has no load.
+- **Not run in the flow**: LVS, metal fill, IHP's full DRC deck, RC corners (the nominal SPEF
+  serves both Liberty corners).
+- **The rtl bench's trim checks alone could not see a broken majority vote**: a noiseless model
+  gives three equal decisions. The bench also runs searches with one of the three decisions
+  inverted at the controller's input; throwaway edits of the controller (one cycle more of
+  wait, early first conversion, outputs not reset, hs left off, DRDY two cycles wide, wrong
+  votes) were all caught by it (scratch runs, not committed).
+
+## Block notes (moved from the netlists' opening comments)
+
+The design rationale that opened each netlist, moved here so that each file opens with a short
+banner. The netlists keep each device's reason for its size beside it.
+
+### bias
+
+NMOS beta multiplier (K = 4) with an rppd resistor and a self-releasing start-up. Branch
+current Ib = 2 uA: an sg13_lv_nmos w=1u l=2u with its gate at vbn sinks Ib/2 = 1 uA, an
+sg13_lv_pmos w=4u l=2u with its gate at vbp sources 1 uA (typical). Supply current: 2 x Ib +
+the start-up sense branch (well under 1 uA).
+
+Loop: branch A = XM3 (PMOS mirror) -> XM1 (NMOS diode, vbn); branch B = XM4 (PMOS diode, vbp)
+-> XM2 (K = 4 x XM1) -> XR1 -> vssa. One diode per branch, so the loop keeps headroom at 1.08 V
+and -40 C (Vgs_n + Vsd_p). Start-up: with vbn at vssa, XMPD is off and XMPU pulls ns high; XMS
+then draws current from vbp (turns the PMOS on) into vbn (turns the NMOS on). Once running,
+XMPD (gate at vbn) sinks more than XMPU can source, ns falls to vssa and XMS sits at
+Vgs = -V(vbn): fully off, so it adds no current to the loop after release.
+
+No cascodes (no headroom for them at 1.08 V): the unit current moves about +/-4% over 1.08 to
+1.32 V at tt (channel-length modulation of XM2 and XM3).
+
+Run (startup bench, schematic): unit current 1.12 uA tt, 0.72 uA ss_cold, 1.59 uA ff_hot (NMOS
+mirror with about half the supply across it); bias alone 4.2 / 2.7 / 6.2 uA.
+
+### sampler
+
+Bottom-plate CMOS transmission-gate sampler (sg13_lv devices).
+
+Input TG vin -> bus, on while in_on = 1: its Ron plus the bus leg in dac_sw is held flat
+(max - min <= 0.23 kOhm over VIN 0..1 V, plan budget for tracking distortion). At 1.08 V and
+-40 C both devices are near threshold at mid-scale, so flatness is bought with width: the TG's
+mid-scale peak falls as 1/W. The width goes mostly to the PMOS: an sg13_lv NMOS gate tunnels
+~4.5 nA/um2 at ff_hot (1.32 V, 85 C) when on, a PMOS ~30x less, and that current flows out
+through the 1 kOhm source and offsets the sample near VIN = 0. L = 0.3 um sits above minimum,
+where the halo implant lowers Vth; at equal width L = 0.3 to 0.5 um gave the lowest Ron spread
+at ss_cold, and 0.3 um the least gate (swept 0.13 to 1 um, scratch runs).
+
+Top TGs vtop -> vcm and vdum -> vcm and the short TG vtop -> vdum, on while top_on = 1. The
+three are identical, so the charge they release at the sampling edge lands nearly alike on vtop
+and vdum (the dummy array matches vtop's capacitance); the short makes vtop and vdum one node at
+the edge, so a moving vcm is common mode (design review DR3). Not exactly alike: at the edge
+vtop's array still reaches the plates, which the source holds only through 1 kOhm, while
+vdum's dummy goes straight to vssa, so vtop moves more for the same charge.
+
+Bus capacitor: the bus and the plates float from the input TG's opening until the drivers take
+the plates, and the input TG's 1000 um PMOS dumps its channel charge there as it turns off
+(VIN = 1.0 V: the bus rose 0.38 V at ff_hot, and vtop with it). 9.6 pF of cap_cmim on the bus
+(80 x 80 um) cuts that lift to 0.16 V, and holds the plates' node at the top switches' opening,
+so their released charge lands more alike on vtop and vdum (the top switches' share of the code
+offset 0.1 to 0.15 LSB smaller at ff_hot; 113 x 113 um gained under 0.02 LSB more; scratch runs
+of the sampler bench). It loads the source while tracking: (1 kOhm + Ron) x ~13 pF ~ 14 ns,
+over 25 time constants in the 375 ns of tracking (settle_move_lsb under 0.05 at every corner).
+Its bottom plate (MINUS) is on vssa.
+
+Each control input goes through two inverters (polarity kept) so the block loads clkgen with a
+few fF; the input TG's buffer is the larger and slower one, which only widens the causal order
+top TGs first, then the input TG.
+
+Bodies: NMOS to vssa, PMOS to vdda.
+
+### dac_sw
+
+Three-way bottom-plate switch of one capacitor group, with its drivers.
+
+- dac_en = 0: bp -> bus through a TG (tracking, the bus leg)
+- dac_en = 1: bp -> vref (PMOS) if d = 1, bp -> vssa (NMOS) if d = 0
+
+Sampling edge (dac_enb falls), in this order, each step one gate after the last:
+
+1. ground driver on (d = 0): gn = NOR(dac_enb, d), straight from the input;
+2. leg NMOS off: bn = INV(en_ok), en_ok = INV(dac_enb);
+3. leg PMOS off: bpg = INV(bn);
+4. vref driver on (d = 1): rp = NAND(bpg, d), so it waits for the leg's PMOS gate itself.
+
+A grounded plate is held by its driver when its leg's wide PMOS turns off and dumps its channel
+charge; a vref plate's leg is off before vref reaches it, so vref never drives the bus (which
+would lift the grounded plates through their legs). With the earlier cross-coupled NOR pair
+(leg off, then both drivers), every plate floated for a gate delay and the legs' charge lifted
+them to 1.5 V, vtop to 1.39 V at ff_hot (sampler bench); with both drivers on before the leg,
+vref lifted the bus and vtop reached 1.12 V at ss_cold. Tracking edge (dac_enb rises): ground
+off first, then the leg closes (NMOS, then PMOS), and vref releases one gate after the leg's
+PMOS is on (the top plate is still open then, so the short-lived path from vref to the bus
+moves no sampled charge).
+
+While d toggles (successive approximation): rp = NAND(bpg, d) = NOT d drives the vref PMOS,
+gn = NOR(dac_enb, d) = NOT d the ground NMOS. Each switch turns off through the fast network of
+its gate (rp rises through parallel PMOS, gn falls through parallel NMOS) and on through the
+slow, series one, so the one turning off leads by the series-stack delay.
+
+dac_en is not used inside (kept so the port list matches clkgen's pair); dac_enb alone times
+the switch.
+
+Parameter k scales the switches and their gate drivers with the plate they serve (the cdac
+gives 16 8 4 2 1 on the MSB array), so every plate tracks with about the same R x C and no
+small plate carries a switch sized for the MSB: the bus leg's NMOS gate tunnelling current
+(4.5 nA/um2 at ff_hot, 1.32 V, 85 C) flows out through the 1 kOhm source and offsets the
+sample, so NMOS gate area on the bus is kept to what flatness needs.
+
+18 devices (an earlier closed-loop version with 42 made the whole-macro transient too slow for
+CI; see "Whole macro and its benches" above). Bodies: NMOS to vssa, PMOS to vdda.
+
+### clkgen
+
+Comparator phases and the sampling-edge sequence, from sg13_lv gates. Inputs clk (16 MHz,
+50%), trk (from the controller: high while tracking) and cmp_en (from the controller: clock the
+comparator in the next cycle), all at vdda levels. All gates are static CMOS built from
+sg13_lv devices.
+
+Phases: phi_amp high while clk is high (comparator stage 2 on), phi_lat high while clk is low
+(latch regenerates), in the cycles that the controller reads only. Each phase is gated by the
+other pair being fully off (true output low AND complement high, sensed on the output nets),
+so neither pair of one phase moves towards "on" before both nets of the other phase are off:
+non-overlap by construction, its width being the gate delays.
+
+Comparator clock enable: cmp_en comes from the controller's register one cycle ahead (high
+through cycle k-1 when cycle k is read) and changes just after rising clk edges. A latch
+transparent while clk is low (en_a) takes it in the low half before cycle k and holds it
+through cycle k's high half, where it gates phi_amp; a second latch, transparent while clk is
+high (en_l), takes en_a through cycle k's high half and holds it through the low half, where
+it gates phi_lat. Each phase so sees an enable that cannot move while the phase can be on: no
+runt pulse, whatever the controller's clock-to-output delay. The delay cells on cmp_en and
+between the latches give each latch a hold margin of a delay cell (~0.3 ns at ff_hot) over its
+closing edge. With cmp_en low, stage 2 stays off and the latch stays in reset (dcmp holds), so
+cycles that nothing reads cost no decision and no current.
+
+Equalisation: phi_eq is high for the first 12 to 24 ns of each amplify phase (the DAC's
+settling time; eq_ns 16.5 / 23.6 / 12.3 at tt / ss_cold / ff_hot, clkgen bench, schematic),
+while the comparator shorts its stage-1 and stage-2 outputs.
+
+Sampling edge (trk falls); each step starts only when the previous pair has FULLY switched
+(true output low AND complement high, sensed on the output nets):
+
+- top_on falls, top_onb rises (top TGs and short switch open) <- trk
+- in_on falls, in_onb rises (input TG opens) <- top pair open, through a delay cell
+- dac_en rises, dac_enb falls (drivers released) <- input pair open, through a delay cell
+
+Tracking edge (trk rises): dac_en falls first (<- trk), then top_on rises once the dac pair has
+fully switched back, and in_on follows the top pair. The delay cells set each step's margin
+(>= 0.3 ns at ff_hot); the order itself comes from the gates, not from the sizing.
+
+Run (clkgen bench, schematic, loads as capacitors): step margins 0.69 / 0.52 / 1.05 ns and
+phase non-overlap 0.33 / 0.22 / 0.56 ns at tt / ff_hot / ss_cold; 4.7 uA average at tt,
+16 MHz, one sampling edge a microsecond. Pair skew (true to complement) under 30 ps at tt.
+
+### comparator_core
+
+Switched-opamp comparator (preamplifier of two stages, dynamic latch, SR latch), after the
+switched-opamp comparator of Vega de la Cruz, "A Switched Opamp Comparator to Improve the
+Conversion Rate of Low-Power Low-Voltage Successive Approximation ADCs", chapter 5.3: the output
+stage of the preamplifier is switched on only while the latch is in reset, and it drives the
+latch directly (no switches between them).
+
+dcmp = 1 when inp > inn. ldp/ldn are stage 1's load nodes: ldp rises with inp - inn. The trim
+DAC sinks its currents at ldp/ldn (current into ldp lowers ldp, like lowering inp).
+
+- Stage 1 (static): NMOS pair 64u/1u in weak inversion (gm1 ~ Id/(n kT/q), so the trim step
+  tracks kT/q), 24 uA tail from vbn. Load: PMOS diode (10 fingers) in parallel with a
+  cross-coupled PMOS (5 fingers): positive-loop gain 5/10 = 0.5 at balance, set by the finger
+  ratio at equal Vsg, so it holds at every corner (bench: loop_gain 0.501 at tt and ff_hot).
+- Stage 2 (class A, switched): PMOS common-source drivers, gates at ldn/ldp, sources on the
+  PMOS rail switch (phi_ampb) to vdda. Loads: NMOS diode (sets the output common mode) in
+  parallel with an NMOS current sink (2 uA of each driver's ~8 uA at tt, so the diode's gm is
+  lower than it would be alone and the stage gains more). The sinks mirror a diode fed from
+  vbp. All NMOS sources meet at s2s, which the NMOS rail switch (phi_amp) returns to pin vss2:
+  with phi_amp low the whole stage, its bias branch too, draws nothing. While stage 2 is off
+  its outputs float and hold the amplified difference on their capacitance for the latch.
+- Latch: NMOS-input StrongARM on s2p/s2n (common mode ~0.6 V), tail on phi_lat (regenerates
+  while CLK is low), PMOS reset of all four internal nodes while phi_lat is low (CLK high). The
+  input pair is L = 0.5 um for a lower Vth at ss, -40 C.
+- SR: cross-coupled NOR pair on the buffered latch outputs lpb/lnb (both low in reset: holds),
+  so dcmp keeps its value through the next rising CLK edge; inverters buffer dcmp/dcmpb.
+- phi_latb is not used inside the core (the PMOS reset devices take phi_lat directly).
+- Equalisation: phi_eq/phi_eqb short ldp to ldn and s2p to s2n at the start of each amplify
+  phase, while the DAC settles, so a decision carries no memory of the previous trial
+  (comparator bench memory_mv; without it, added capacitance on s2p/s2n left mV of memory).
+
+Currents (schematic, comparator bench at tt, signoff sim): stage 1 24.5 uA static; stage 2
+18.8 uA while on.
+
+Drawn in layout/comparator_core.tcl: its benches simulate the extracted core, so the schematic
+carries no estimated wire loads.
+
+### trim_dac
+
+7-bit offset-binary current trim at the comparator's stage-1 load, plus a half step. Code
+k = t6..t0 steers k unit currents Iu into ldp and 127 - k into ldn, so the total (127 Iu) and
+the load's common mode stay fixed. A current into ldp pulls ldp down, as lowering inp does:
+raising the code makes dcmp = 1 less likely. hs steers a half unit into ldp (hs = 1) or ldn
+(hs = 0): hs = 1 shifts the offset by half a step in the direction of a higher code. One step
+(k -> k + 1) moves 2 Iu of differential current: 2 Iu / gm1 at the input.
+
+Units: sg13_lv_nmos fingers of 0.3u x 14u (4.2 um2, the plan's 4 um2 at least), in moderate
+inversion (gm/Id ~14 at tt). Each binary group is ONE device of 2^i such fingers. Their gate
+vbt comes from a unit diode of 30 fingers fed by a replica of stage 1's input pair (described
+beside its devices in the netlist), so that Iu/gm1 and the step 2 Iu/gm1 are a fixed fraction
+of VREF: 0.311 / 0.286 / 0.326 mV at tt / ss_cold / ff_hot, and x1.04 to x1.05 from -40 to
+85 C at each process (operating points at code 63 -> 64, nominal devices, schematic; the step
+of the earlier unit copied from vbn rose x1.46 to x1.48). Reach 63.5 steps.
+
+Current (operating point at tt, nominal devices): 9.0 uA from vdda (replica 6.0 uA, half
+copies 3.0 uA) + 127.5 Iu = 6.3 uA through the stage-1 load = 15.3 uA; 1.04 uA from vref (the
+divider).
+
+### vcm
+
+Comparator common-mode / top-plate reference, 0.58 x vref.
+
+rppd divider of 19 equal units, 8 from vref to vcm and 11 from vcm to vssa: vcm = 11/19 vref =
+0.579 vref (the plan's 0.58: vtop stays in [0.1, 1.06] V through the MSB trial). Equal units in
+series keep the ratio to unit matching; the sheet resistance and its corner spread cancel in the
+ratio.
+
+Each unit w = 1 um, l = 20 um: ~5.3 kOhm (260 Ohm/sq x 20 sq plus heads), so the string is
+~100 kOhm: ~10 uA from vref at typical, under the 20 uA budget at the low-resistance corner.
+Output resistance 8 x 11 / 19 units ~ 24 kOhm. The divider can be this weak because the
+sampler's short switch joins vtop and vdum while tracking, so vcm still settling at the edge is
+common mode (design review DR3).
+
+Decoupling: 8 cap_cmim of 60 x 60 um, ~43 pF. The array's draw when tracking starts (2.4 pF x
+the input step) moves vcm by ~56 mV for a full-scale step (~14 mV for a quarter scale); it
+recovers with ~24 kOhm x 43 pF ~ 1 us. What matters at the sampling edge is vcm's slope, not
+its level: vtop follows vcm, and the current 2.4 pF x dvcm/dt flows through the plates and the
+1 kOhm source and offsets the sampled plates. 43 pF keeps that slope near 0.04 mV/ns at the
+edge (~0.1 LSB); 21.6 pF left 0.2 LSB (bench run, tt).
+
+### cdac_array
+
+Split capacitor array (cap_cmim), typed out by spice/gen_cdac_array.py; the computed sizes
+(unit, bridge target and drawn, vtop's array capacitance, dummy) are printed in the netlist's
+own header, from the script.
+
+Unit Cu: cap_cmim, each its own instance (each draws its own mismatch, sigma 0.14%). PLUS is
+the top plate. MSB array 16 8 4 2 1 units (bp9..bp5), top plates on vtop. LSB array 16 8 4 2 1
+units (bp4..bp0) plus one termination unit (bpt), top plates on the internal node vlsb.
+
+Bridge Cb between vlsb (PLUS) and vtop (MINUS). An LSB plate of k units moves vtop by
+k Cu Cb / (Cb + C_L) of what an MSB unit would, with C_L = 32 Cu + Cp on vlsb. For the LSB
+array to weigh exactly one MSB unit in 32 steps, Cb / (Cb + C_L) = 1/32, so
+Cb = C_L / 31 = 32/31 Cu + Cp/31. The plain 32/31 Cu ignores Cp, the LSB-side parasitic (here
+the estimated vlsb wire load); Cp/31 restores the ratio. With Cb too small every LSB code
+weighs less than 1/32 of an MSB unit and each 32-code boundary gets a DNL step. Cb's bottom
+plate (MINUS) is on vtop, where its substrate parasitic only scales the gain (common to every
+code) instead of upsetting the bridge ratio on vlsb.
+
+Dummy on vdum: vdum is the comparator's reference; it sees the same switch charge and the same
+wire load as vtop, so its capacitance is made equal to vtop's array capacitance (31 Cu plus Cb
+in series with C_L) and the charge released at the sampling edge moves vtop and vdum alike. Its
+bottom plate is on vssa.
+
+Estimated wire loads (kit cparasitic, follows the corner) on vtop, vlsb and vdum.
+
+### sampler bench
+
+Plain ngspice deck, run by the sign-off (it supplies models, .temp, .param vdd and vref, and
+the leaf cells). What it runs:
+
+1. DC sweep of VIN 0..1 V (21 points) on a copy of the tracking path (a second sampler and one
+   dac_sw, tracking, the plate node reachable from the bench), 10 uA pushed into the plate: Ron
+   of the input TG plus the bus leg = (v(bpr) - v(vinr)) / 10 uA.
+2. One transient, 3.38 us: three conversions of 10 cycles (625 ns) after 375 ns of tracking, as
+   in the converter. CLK 16 MHz; each sampling edge 0.5 ns after a rising CLK edge, the gates in
+   the causal order: top_on falls at ts, in_on at ts + 0.5 ns, dac_en rises at ts + 1 ns;
+   625 ns later dac_en falls and 0.5 ns after that top_on and in_on rise. Each conversion starts
+   with the MSB trial (d9 = 1, the other bits 0), and some hold it:
+   - conversion 1: VIN 0 -> 1.0 V at 5 ns (full-scale step), sampled at ts1 = 380 ns; the MSB
+     trial in cycle 0, then code 1023 (the one nearest the input), as at the end of a
+     conversion
+   - conversion 2: VIN 1.0 -> 0 V when tracking starts, sampled at ts2 = 1380 ns; the MSB
+     trial in cycles 0 to 5, then code 0
+   - conversion 3: VIN 0 -> 1.0 V when tracking starts, sampled at ts3 = 2380 ns; 10 ns before
+     ts3 a 0.25 V step through 2.4 pF and 1 kOhm draws 0.6 pC from vcm (the array's draw for a
+     quarter-scale step); the MSB trial throughout
+
+   A held MSB trial is the extreme vtop for the longest of a conversion's trials; its drift is
+   read one whole cycle apart at the same clock phase once the comparator's own nodes have
+   settled (they pull vtop through the input pair's gate by a few tenths of a mV a cycle in the
+   trial's first cycles, decaying by about 3x a cycle: a displacement that returns, not a
+   loss).
+
+   vtop and vdum carry the comparator (core and trim DAC, trim code 63 with hs = 1) with its
+   bias block, clocked by the transistor clkgen (cmp_en as the controller drives it): stage 2
+   amplifies while CLK is high, the latch regenerates while it is low (stages 1 and 2
+   equalised through phi_eq early in each amplify phase), in the ten cycles of each
+   conversion. clkgen's sampling outputs are loaded by capacitors; the bench drives the
+   sampler's and the DAC's control inputs itself.
+
+Every bench source drives through a resistor; edges 0.15 ns. VIN through the specified 1 kOhm.
+The figures and their definitions stay in the deck.
