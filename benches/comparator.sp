@@ -111,6 +111,9 @@ C8 dcmpb 0 5f
 * name: stage 1's loop gain, 0.501 at every corner, is a finger ratio read on the schematic)
 save v(vdda) v(dcmp) v(dcmpb) v(vss2) v(inp) v(inn) v(xdut.xcore.s2p) v(xdut.xcore.s2n)
 tran 50p 1637.5n
+* the decisions for the datasheet (doc/plot_curves.py reads them from the run folder); before
+* linearize below, which makes a plot of its own the current one
+wrdata comparator_wave.txt v(dcmp) v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(inp) v(inn)
 meas tran vdd_run avg v(vdda) from=10n to=1630n
 meas tran i_on avg v(vss2) from=765n to=780n
 let ion_ua = i_on / 10 * 1e6
@@ -267,8 +270,6 @@ print drift_mv
 print offset_mv
 print trial_mv
 print ion_ua
-* the decisions for the datasheet (doc/plot_curves.py reads them from the run folder)
-wrdata comparator_wave.txt v(dcmp) v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(inp) v(inn)
 * CPU time of this run (ngspice analysis time; CI prints it a bench)
 rusage time
 .endc

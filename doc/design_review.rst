@@ -31,9 +31,11 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
      - high
      - Flatness budget 0.23 kOhm for TG plus bus leg at every corner; long-L TG, kn ~ kp.
      - row sampler_ron_flatness; the model bench's sndr_db (row model_sndr, with the lag
-       tau(v) measured through 1 kOhm) and sndr_notrack_db beside it. The flatness row is met
-       and the SNDR row is not: the bus's capacitance, not Ron alone, sets tau(v) (design
-       notes; pending row tulsar:spec:model_sndr).
+       tau(v) measured through 1 kOhm at each corner) and sndr_notrack_db beside it. Ron's
+       flatness alone did not hold the SNDR row: the PMOS channels' capacitance, switched in
+       as the bus passes |Vtp|, set tau(v); the input TG's PMOS at 433 / 0.13 um and PMOS
+       capacitors on the bus in dac_sw that turn off where the legs turn on (design notes,
+       tracking lag). The stretch SNDR is not met (pending key sndr_stretch).
    * - DR2
      - Top plate below ground opens the off top switch.
      - high

@@ -150,10 +150,20 @@ def extra_values(spec_dir, figure):
     return out
 
 
+def corner_of(where):
+    """The corner of a values.csv 'where' ('tt', 'tt sample 3', 'ss_cold, sigma of 20 ...')."""
+    return where.split()[0].rstrip(",")
+
+
+def cell(text):
+    """Text for a Markdown table cell (a '|' would end the cell)."""
+    return text.replace("|", "\\|")
+
+
 def mtm(vals, typ_corner="tt"):
     """Min, Typ (median of the typical corner's values) and Max of [(where, value)]."""
     nums = sorted(v for _, v in vals)
-    typ = sorted(v for w, v in vals if w.split()[0] == typ_corner)
+    typ = sorted(v for w, v in vals if corner_of(w) == typ_corner)
     t = typ[len(typ) // 2] if typ else None
     return nums[0], t, nums[-1]
 
@@ -174,19 +184,30 @@ def characteristics(label, pairs):
             for rec in csv.DictReader(fh):
                 vals.setdefault(rec["row"], []).append(rec)
         spec_dir = os.path.dirname(csv_path)
+        # one line a figure: the values of every row that judges it (a row at tt and a row at
+        # every corner share one figure), each (where, value) once
+        by_fig, best = {}, {}
         for name, r in rows.items():
-            recs = vals.get(name, [])
-            if not recs or r["figure"] in seen:
+            got = vals.get(name, [])
+            for x in got:
+                by_fig.setdefault(r["figure"], {})[x["where"]] = x
+            # the row that names the figure: the one judged at the most places
+            if got and len(got) > best.get(r["figure"], (None, 0))[1]:
+                best[r["figure"]] = (r, len(got))
+        for fig, recs in by_fig.items():
+            r = best[fig][0]
+            if fig in seen:
                 continue
-            seen.add(r["figure"])
+            seen.add(fig)
+            recs = list(recs.values())
             pts = [(x["where"], float(x["value"])) for x in recs]
             lo, typ, hi = mtm(pts)
-            where = sorted({x["where"].split()[0] for x in recs})
+            where = sorted({corner_of(x["where"]) for x in recs})
             cond = "; ".join(f"{w} {cn[w]}" for w in where if w in cn)
             if r.get("statistic"):
                 cond += f"; {r['statistic']} of the samples"
-            views = ", ".join(sorted({bench_view(spec_dir, r["figure"], x["netlist"]) for x in recs}))
-            lines.append(f"| {r.get('about', name)} | {r['figure']} | {cond} | {fmt(lo)} | "
+            views = ", ".join(sorted({bench_view(spec_dir, fig, x["netlist"]) for x in recs}))
+            lines.append(f"| {cell(r.get('about', fig))} | {fig} | {cond} | {fmt(lo)} | "
                          f"{'' if typ is None else fmt(typ)} | {fmt(hi)} | {r.get('unit', '')} | {views} |")
         for fig, about in EXTRA:
             if fig in seen:
@@ -197,7 +218,7 @@ def characteristics(label, pairs):
             seen.add(fig)
             lo, typ, hi = mtm(pts)
             cond = "; ".join(f"{w} {cn[w]}" for w in sorted({w for w, _ in pts}) if w in cn)
-            lines.append(f"| {about} | {fig} | {cond} | {fmt(lo)} | {'' if typ is None else fmt(typ)} | "
+            lines.append(f"| {cell(about)} | {fig} | {cond} | {fmt(lo)} | {'' if typ is None else fmt(typ)} | "
                          f"{fmt(hi)} | {fig.rsplit('_', 1)[-1]} | {bench_view(spec_dir, fig, 'schematic')} |")
     return "\n".join(lines) + "\n"
 

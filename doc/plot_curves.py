@@ -108,10 +108,11 @@ def spectrum(spec, label):
 
 def comparator(spec, label):
     t, v = wave(os.path.join(spec, "comparator", "tt", "comparator_wave.txt"))
-    sel = (t > 180e-9) & (t < 440e-9)
+    sel = (t > 150e-9) & (t < 650e-9)
     fig, axs = plt.subplots(2, 1, figsize=(6.0, 4.0), sharex=True)
     axs[0].plot(t[sel] * 1e9, (v[sel, 3] - v[sel, 4]) * 1e3, lw=0.8)
-    axs[0].set_ylabel("inp - inn (mV)")
+    axs[0].set_ylim(-1.5, 1.5)
+    axs[0].set_ylabel("inp - inn (mV), clipped")
     axs[1].plot(t[sel] * 1e9, v[sel, 1] - v[sel, 2], lw=0.8, label="stage 2 out (s2p - s2n)")
     axs[1].plot(t[sel] * 1e9, v[sel, 0], lw=0.8, label="dcmp")
     axs[1].set_ylabel("V")

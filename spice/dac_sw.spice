@@ -51,4 +51,21 @@ XMlp bus bpg bp vdda sg13_lv_pmos w={25u*k} l=0.3u ng={5*k}
 XMref vref rp bp vdda sg13_lv_pmos w={2u*k} l=0.13u ng={max(1,floor(k/2))}
 * ground switch: NMOS, Vgs = vdda; k x 0.5 um (~0.25 kOhm at k = 16)
 XMgnd bp gn vssa vssa sg13_lv_nmos w={max(0.5u,0.5u*k)} l=0.13u ng={max(1,floor(k/4))}
+* ---- tracking-lag compensation: PMOS capacitors, gate on the bus, scaled by k with the leg ----
+* The leg PMOS's channel turns on as the bus passes |Vtp| (0.4..0.6 V) and lengthens tau; each
+* device below is inverted while the bus is below vref - |Vtp| and turns off as the bus rises,
+* so its capacitance falls where the legs' rises. Every channel sits on vref, so no thin gate
+* sees more than 1.0 V (gate tunnelling into the bus leaves through the source and sets the
+* sampler's code offset); thin-oxide gate area 290 um2 over the 41 k (attempt 2: 307 um2).
+* hv (thick oxide, no tunnelling), channel on vref, well on vdda: off over ~0.25..0.5 V, the
+* step's lower half
+XMchv0 vref bus vref vdda sg13_hv_pmos w={31.4u*k} l=0.45u ng={6*k}
+* lv, channel on vref, L = 0.3 um (the leg PMOS's own): the main step against the legs'
+XMclv1 vref bus vref vdda sg13_lv_pmos w={17.4u*k} l=0.3u ng={3*k}
+* lv, channel on vref, L = 0.2 um: lower |Vtp|, carries the step's upper corner to ~0.65 V
+XMclv2 vref bus vref vdda sg13_lv_pmos w={7.8u*k} l=0.2u ng={2*k}
+* hv, channel on vref, L = 0.6 um: higher |Vtp|, fills the step's foot below 0.3 V
+XMchv3 vref bus vref vdda sg13_hv_pmos w={5u*k} l=0.6u ng={1*k}
+* lv, channel on vref, L = 0.25 um: between the two, smooths the 0.6 V knee
+XMclv4 vref bus vref vdda sg13_lv_pmos w={1.2u*k} l=0.25u ng={1*k}
 .ends dac_sw

@@ -24,20 +24,21 @@ XMi2n gin_n in_onx vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
 XMi2p gin_n in_onx vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
 XMj1n in_onbx in_onb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
 XMj1p in_onbx in_onb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
-* drives the PMOS gate, ~3.8 pF (1000 um x 0.3 um): ~0.5 ns edge
+* drives the PMOS gate, ~0.7 pF (433 um x 0.13 um; sized for the earlier 1000 um x 0.3 um, ~3.8 pF)
 XMj2n gin_p in_onbx vssa vssa sg13_lv_nmos w=24u l=0.13u ng=12
 XMj2p gin_p in_onbx vdda vdda sg13_lv_pmos w=48u l=0.13u ng=24
 
 * ---- input TG ----
-* L = 0.3 um, above minimum where the halo implant lowers Vth: the lowest Ron spread at
-* ss_cold and the least gate (Block notes, sampler). The width goes mostly to the PMOS, whose
+* NMOS at L = 0.3 um, above minimum where the halo implant lowers Vth: the lowest Ron spread
+* at ss_cold and the least gate (Block notes, sampler). The width goes mostly to the PMOS, whose
 * gate tunnels ~30x less than the NMOS's into the 1 kOhm source.
 * NMOS W = 100 um: carries the low end (~35 Ohm at VIN = 0, ss_cold) with 30 um2 of gate
 XMinn vin gin_n bus vssa sg13_lv_nmos w=100u l=0.3u ng=10
-* PMOS W = 1000 um: mid-scale and top; with the NMOS and the MSB bus leg, Ron 20..220 Ohm over
-* VIN 0..1 V at ss_cold (scratch sweep of the series pair). kp ~ kn is met near mid-scale,
-* where both are near threshold and the PMOS's larger |Vth| body effect needs the extra width.
-XMinp vin gin_p bus vdda sg13_lv_pmos w=1000u l=0.3u ng=100
+* PMOS 433 um x 0.13 um: mid-scale and top. The W/L of 1000 / 0.3 (Ron flatness at ss_cold)
+* with 5.3x less gate: its channel, switched in as the bus passes |Vtp|, was half the bus's
+* capacitance step that made the tracking lag tau(v) vary by 6 ns (model bench; design notes,
+* tracking lag). Ron spread with the MSB leg ~0.22 kOhm at ss_cold (scratch DC run; limit 0.23).
+XMinp vin gin_p bus vdda sg13_lv_pmos w=433u l=0.13u ng=43
 
 * ---- top switch buffers: top_on -> gt_n, top_onb -> gt_p ----
 XMt1n top_onx top_on vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -21,7 +21,8 @@ is doc/datasheet.md (pins, electrical characteristics over the corners, timing, 
 ## Block diagram
 
 ```
-VIN -[1k, bench]-> sampler TG -> bus --+-> bottom plates: bus | VREF | VSSA (dac_sw, one a group)
+VIN -[1k, bench]-> sampler TG -> bus --+-> bottom plates: bus | VREF | VSSA (dac_sw, one a group,
+                                       |   with PMOS capacitors on the bus against the legs' C(v))
 VREF --------------------------------->+
              MSB array 16 8 4 2 1 Cu == bridge Cb == LSB array 16 8 4 2 1 +1 Cu   (cdac_array)
                         | vtop                                vdum (dummy cap)
@@ -87,14 +88,14 @@ Every figure below is from `.ci/run` on a clean clone of f8b417a (2026-12-25, 8 
 
 The view column says which netlist each figure came from: the benches that hold the comparator
 simulate its extracted layout (capacitance) with every other block on its schematic, whatever
-the sign-off's own table calls them. Both planted faults were caught in the same run:
-stage2_switch_on (schematic and layout alike) by comparator_powered, 1637.55 ns at every
-corner, and crossquad_finger by lvs. The comparator's noise injected into the converter
-benches is an estimate from .noise (143 to 158 uV rms input-referred over the corners). The
-real-number model, the logic's bench and the flow are not built, so no figure is from the
-model.
+the sign-off's own table calls them; the model's rows (model_dnl, model_inl, model_sndr) come
+from the real-number model, whose parameters are block runs of that same netlist at each
+corner. The comparator's noise in the converter benches and the model is an estimate from
+.noise. The planted faults (stage2_switch_on, crossquad_finger, lsb_termination, trim_sense)
+and what caught each are listed in the closing lines of the CI log; the datasheet's section 3
+gives every figure as Min / Typ / Max over the corners.
 
-What is not met or not built yet, with its figure and reason, stands in signoff/pending; the
+What is not met yet, with its figure and reason, stands in signoff/pending; the
 findings of the design reviews, each with its fix and the run or row that covers it, are in
 doc/design_review.rst; each design failure met, with its cause and fix, in
 doc/design-notes.md.

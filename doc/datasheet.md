@@ -13,7 +13,9 @@ power-management chip on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd).
 - 10 bits, 1 MS/s from a 16 MHz clock (16 cycles a conversion: sampling edge, 10 trials, 6
   cycles of tracking), conversions back to back once calibrated.
 - Input 0 to VREF (1.0 V), unipolar, driven through a 1 kOhm source; bottom-plate sampling by
-  CMOS transmission gates.
+  CMOS transmission gates, with PMOS capacitors on the bus that turn off where the switches'
+  PMOS channels turn on, so that the tracking time constant stays nearly flat over the input
+  range (the tracking lag's distortion is inside the SNDR figure).
 - Split cap_cmim DAC (5 + 5 bits, a bridge sized with the LSB side's parasitic, a dummy array on
   the comparator's reference input).
 - Switched-opamp comparator: static NMOS-pair first stage, class-A second stage switched off

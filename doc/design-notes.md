@@ -400,8 +400,42 @@ model bench (benches/model.py) makes 20 capacitor draws, the staircase bench one
   sampler_ron_flatness, met); the sampler since carries a 9.6 pF bus capacitor (the input TG's
   charge at its opening) and a 1000 um PMOS in the input TG, so tau is about five times the
   plan's and its spread over VIN about 5.7 ns, where the HD3 budget A w dtau / 4 <= 150 uV
-  allows about 0.4 ns. Not fixed: the row stays in signoff/pending with its attempts
-  (doc/attempts/).
+  allows about 0.4 ns.
+  Cause, from an AC split of the bus's capacitance by device at nine levels (scratch deck, tt):
+  C rises from 15.2 to 21.3 pF over VIN 0 to 1 V, 5.7 pF of it the PMOS channels (the input
+  TG's 1000 um and the bus legs' k x 25 um) inverting as the bus passes |Vtp| (0.4 to 0.6 V);
+  Ron x C is 0.1 to 0.4 ns of tau, and the linear 9.6 pF MIM makes tau long but adds no spread.
+  Attempt 1 (scratch): every signal-path PMOS at L = 0.13 um with its W/L kept (5.3x less
+  gate): tau spread 0.63 ns, SNDR 59.1 dB at tt, but Ron spread 0.38 kOhm at ss_cold against
+  the 0.23 of sampler_ron_flatness: rejected. Attempt 2 (adopted): the input TG's PMOS at
+  433 / 0.13 um, the legs kept, and in each dac_sw two PMOS capacitors with the gate on the bus
+  and the channel on vref (an lv one, well on vdda, and an hv one, well on vref), inverted at
+  low VIN and off above vref - |Vtp|, so their capacitance falls where the legs' rises. Model
+  bench (`signoff sim`, scratch runs of this design): tau 20.7 / 21.2 / 20.0 ns at tt, SNDR
+  57.5 dB at tt, 57.3 dB at ss_cold, and 53.4 dB at ff_hot, where tau bulges by 2.4 ns at
+  0.5 V; sampler bench at every corner: ron_spread_kohm 0.223 at ss_cold, vtop_max_v 1.018 V
+  at most; staircase at every corner: every level exact.
+  Why ff_hot: the legs' step sits at |Vtp| (its middle 0.415 V at ff_hot, 0.485 V at tt, 0.535 V
+  at ss_cold, from the AC split), while a compensator whose channel is on a fixed node X turns
+  off at X - |Vtp|, which moves the other way from corner to corner. Attempt 3 (rejected):
+  four compensators with their turn-off points spread (lv on vdda at L = 0.13 um, lv on vref
+  at 0.2 and 0.3 um, hv on vref), sized by a fit of tau(v) at the three corners at once: SNDR
+  56.6 / 56.5 / 56.2 dB (model bench, worst of 20 draws), but the staircase at ff_hot read
+  level 31.70 LSB as code 32 (staircase_exact missed): the lv device on vdda sees 1.32 V across
+  its thin gate with VIN near 0, and its tunnelling current, out through the 1 kOhm source,
+  raised the sampler's code offset at ff_hot from +0.39 to +0.47 LSB. Attempt 4 (adopted): every
+  compensator's channel on vref, so no thin gate sees more than 1.0 V, and thin-oxide gate area
+  under attempt 2's (298 um2 over the 41 k, at first): two hv devices (L 0.45 and 0.6 um) and
+  four lv (L 0.2 to 0.3 um), fitted the same way (scratch runs on draws 1001, 1010, 1018: SNDR 57.4 /
+  56.3 / 56.4 dB at worst at tt / ss_cold / ff_hot; the sampler's code offset +0.386 LSB at
+  ff_hot); model bench (`signoff sim`, worst of 20 draws): 57.06 / 56.22 / 56.09 dB. With six
+  devices the sampler bench's operating point at ss_cold did not converge (gmin and source
+  stepping and the transient start all failed); without the smallest (k x 0.6 um, well on
+  vref) it converged, and the five that are committed read, in scratch runs: model bench
+  57.2 / 56.09 / 56.23 dB, sampler bench ron_spread_kohm 0.223 at ss_cold, vtop_max_v 1.018 V at
+  most, code offset +0.38 LSB at ff_hot. The fit's window is narrow (0.05 dB); without a thin gate on vdda the worst corner
+  stays near 56.3 dB. A channel node that follows 2 |Vtp| (a replica bias) would track the
+  legs' step; it is not built.
 - **Icarus: a `case` on a string compares widths and fails at run time** ("%cmp/u operand width
   mismatch"); the parameter reader uses an if-else chain of string compares.
 - **`$itor` of a 53-bit value truncates it to 32 bits**: the uniform draw of the first noise
@@ -491,13 +525,15 @@ vtop's array still reaches the plates, which the source holds only through 1 kOh
 vdum's dummy goes straight to vssa, so vtop moves more for the same charge.
 
 Bus capacitor: the bus and the plates float from the input TG's opening until the drivers take
-the plates, and the input TG's 1000 um PMOS dumps its channel charge there as it turns off
+the plates, and the input TG's PMOS (then 1000 um x 0.3 um) dumps its channel charge there as it turns off
 (VIN = 1.0 V: the bus rose 0.38 V at ff_hot, and vtop with it). 9.6 pF of cap_cmim on the bus
 (80 x 80 um) cuts that lift to 0.16 V, and holds the plates' node at the top switches' opening,
 so their released charge lands more alike on vtop and vdum (the top switches' share of the code
 offset 0.1 to 0.15 LSB smaller at ff_hot; 113 x 113 um gained under 0.02 LSB more; scratch runs
 of the sampler bench). It loads the source while tracking: (1 kOhm + Ron) x ~13 pF ~ 14 ns,
-over 25 time constants in the 375 ns of tracking (settle_move_lsb under 0.05 at every corner).
+over 25 time constants in the 375 ns of tracking. (This note said settle_move_lsb stayed under
+0.05 at every corner; the CI run of f8b417a read 0.04 tt, 0.02 ss_cold and 0.18 ff_hot, and the
+design with the tracking-lag compensation 0.06, 0.03 and 0.19 in scratch runs.)
 Its bottom plate (MINUS) is on vssa.
 
 Each control input goes through two inverters (polarity kept) so the block loads clkgen with a
