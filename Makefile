@@ -10,7 +10,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 BUILD := build
 
-.PHONY: typ corners cal model-sndr rtl pytest rtltest test pending times clean core-gds core-lvs core-png
+.PHONY: typ corners cal temphold-clocked model-sndr rtl pytest rtltest test pending times clean core-gds core-lvs core-png
 
 # The 8-step staircase on transistors at the typical corner (controller in d_cosim).
 typ: core-gds
@@ -27,6 +27,16 @@ cal: core-gds
 	signoff sim $(CONFIG) cal --corner tt --samples 2 --seed $(SEED) --out $(BUILD)/cal-$(SEED)
 	@for f in $(BUILD)/cal-$(SEED)/spec/cal/*/command.log; do \
 	    echo "== $$(basename $$(dirname $$f))"; grep -E "^(# trim code|offset_)" $$f; done
+
+# The trim code held over temperature by the clocked comparator, outside CI: on each of 5 draws
+# a corner, the controller's search at -40 C, the clocked offset at 85 C with that code forced,
+# and the reverse (three ngspice sessions a draw, one seed). Its figures go in the design notes.
+temphold-clocked: core-gds
+	rm -rf $(BUILD)/temphold-clocked
+	for c in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) temphold_clocked --corner $$c --samples 5 --out $(BUILD)/temphold-clocked/$$c; done
+	@for f in $(BUILD)/temphold-clocked/*/spec/temphold_clocked/*/command.log; do \
+	    echo "== $$(basename $$(dirname $$f))"; grep -E "^(# calibrated|hold_offset_mv)" $$f; done
 
 # The real-number model at one corner (CORNER=, default tt): its block runs at that corner, 20
 # capacitor draws, DNL, INL and SNDR with and without the tracking lag, and the parameters taken.
@@ -72,14 +82,11 @@ rtltest:
 pending:
 	@echo "== signoff/pending =="; cat signoff/pending
 
-# CPU time of each bench's ngspice runs in the last sign-off run (ngspice's own analysis time,
-# one thread a run): runs, total and longest seconds a bench.
+# CPU time of every bench run of the last sign-off runs (python/tulsar_meas/cputime.py): runs,
+# total and longest seconds of one core a bench, planted faults' runs apart, and their sum.
 times:
-	@echo "== ngspice analysis time by bench (s of one core) =="
-	@find $(BUILD)/signoff -name '*.log' -path '*spec*' -print0 2>/dev/null | \
-	    { xargs -0 -r grep -H "Total analysis time" || true; } | \
-	    sed -E 's#^.*/spec/([^/]+)/[^:]*:.*= *([0-9.]+).*#\1 \2#' | \
-	    awk '{n[$$1]++; s[$$1]+=$$2; if ($$2>m[$$1]) m[$$1]=$$2} END {for (b in n) printf "%-12s %4d runs %8.0f s total %6.0f s longest\n", b, n[b], s[b], m[b]}' | sort
+	@echo "== CPU time by bench (s of one core) =="
+	@cd python && python3 -m tulsar_meas.cputime ../$(BUILD)/signoff/comparator_core ../$(BUILD)/signoff/tulsar
 
 # Every configuration in signoff/: the drawn core alone (DRC, LVS, extraction, its row and its
 # layout fault), then the macro, whose benches simulate that extracted core.

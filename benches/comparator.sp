@@ -1,4 +1,4 @@
-comparator: back-to-back decisions at +/-0.5 mV after opposite 0.5 V trials, inputs floating
+comparator: back-to-back decisions at up to +/-0.5 mV after opposite 0.5 V trials, inputs floating
 * ==========================================================================================
 * Bench : comparator (comparator_core + trim_dac, spice/comparator.spice), hand-written deck
 * DUT   : comparator with the bias block and the transistor clkgen, trim at code 63, hs = 1
@@ -6,15 +6,18 @@ comparator: back-to-back decisions at +/-0.5 mV after opposite 0.5 V trials, inp
 *         is stepped through 200 Ohm (a DAC switch); inp = vdum on an equal cap_cmim to ground.
 *         Both are sampled at vcm (0.58 V through 1 kOhm) by kit TGs like the sampler's top
 *         switches, opened at the start of cycle 2, and then float for 24 cycles.
-* Prints: errors, margin_mv, valid_ns, on_ns, gain_per_mv, memory_mv, drift_mv, offset_mv, trial_mv,
-*         ion_ua (definitions in the control section)
+* Prints: errors, margin_mv, valid_ns, on_ns, gain_per_mv, memory_mv, drift_mv, offset_mv,
+*         mem_cmp_mv, mem_in_mv, trial_min_mv, trial_max_mv, trials_bad, ion_ua (definitions in
+*         the control section)
 * ==========================================================================================
 * Trials (vtop - vcm, set 12 ns into the cycle by the bottom-plate step, 0.2 ns edges;
 * inp - inn is minus that):
-*   cycles 2, 4: quiet (0); cycles 3, 5: +0.5 mV and -0.5 mV of inp - inn after a quiet cycle
-*   (the memory-free gain and offset); cycles 6..25: a large trial (inp - inn = -0.5 V, then
-*   +0.5 V, ...) and a small one of the opposite sign (+0.5 mV, then -0.5 mV, ...): ten small
-*   decisions, each after an opposite 0.5 V one. dcmp = 1 is expected for +0.5 mV.
+*   cycles 2, 4: quiet (0); cycles 3, 5: a small positive and negative inp - inn after a quiet
+*   cycle (the memory-free gain and offset); cycles 6..25: a large trial (inp - inn = -0.5 V,
+*   then +0.5 V, ...) and a small one of the opposite sign (positive, then negative, ...): ten
+*   small decisions, each after an opposite 0.5 V one. dcmp = 1 is expected for a positive one.
+*   Every small trial is the same bottom-plate step ds, sized so that each counted one reaches
+*   the comparator at no more than 0.5 mV (the parameters below).
 * CLK 16 MHz (0.2 ns edges) through 50 Ohm, cycle k starting at 62.5k ns; cmp_en and trk high
 * (every cycle clocked); the sampler's and DAC's switch gates stand as loads on clkgen.
 
@@ -23,10 +26,17 @@ comparator: back-to-back decisions at +/-0.5 mV after opposite 0.5 V trials, inp
 * comparator parent is included with the device under test
 * ---------------------------------------------------------------- parameters
 .param tcy=62.5n tset=12n ted=0.2n
-* bottom plate at rest, and the steps that move vtop by 0.5 V and 0.5 mV (the array's
-* coupling ratio to vtop, Cs / (Cs + Cp), is near 0.98; the small trial's real size is
-* measured in the run and printed as trial_mv)
-.param bp0=0.5 dl=0.5 ds=0.5m
+* bottom plate at rest; the large step dl; the small step ds = tsm / kc, where kc is the
+* coupling ratio of the bottom plate to inp - inn at the latch's start, measured by this bench
+* (vq3 - vq5 over 2 ds: 0.83 at ff_hot, 0.85 at tt, 0.87 at ss_cold) and tsm the nominal small
+* trial at the comparator. What reaches the comparator is +/-kc ds plus the floating inputs'
+* own part (the sampling edge's pedestal and the leakage drift since), which one transient
+* cannot know before it runs: up to +0.15 mV early and -0.06 mV late at ff_hot, under 0.04 mV
+* at tt and ss_cold. tsm = 0.27 mV keeps the largest counted trial (ff_hot, cycle 7) some
+* 0.05 mV under 0.5 mV and the smallest (ff_hot, cycle 9) near 0.15 mV; each one is measured
+* and printed (trial_min_mv, trial_max_mv), and one over 0.5 mV or of the wrong sign fails the
+* bench (trials_bad)
+.param bp0=0.5 dl=0.5 kc=0.85 tsm=0.27m ds={tsm/kc}
 
 * ---------------------------------------------------------------- sources
 * ---- supplies and bias
@@ -125,6 +135,28 @@ meas tran dq3 find s2d at=218.75n
 meas tran dq5 find s2d at=343.75n
 meas tran vq3 find vid at=217.75n
 meas tran vq5 find vid at=342.75n
+* the ten counted small trials at the comparator, 1 ns before each latch's start; each starts
+* at 1 V, which a measure that did not run leaves and trials_bad then counts
+let v7 = 1
+let v9 = 1
+let v11 = 1
+let v13 = 1
+let v15 = 1
+let v17 = 1
+let v19 = 1
+let v21 = 1
+let v23 = 1
+let v25 = 1
+meas tran v7 find vid at=467.75n
+meas tran v9 find vid at=592.75n
+meas tran v11 find vid at=717.75n
+meas tran v13 find vid at=842.75n
+meas tran v15 find vid at=967.75n
+meas tran v17 find vid at=1092.75n
+meas tran v19 find vid at=1217.75n
+meas tran v21 find vid at=1342.75n
+meas tran v23 find vid at=1467.75n
+meas tran v25 find vid at=1592.75n
 meas tran d7 find s2d at=468.75n
 meas tran d9 find s2d at=593.75n
 meas tran d11 find s2d at=718.75n
@@ -140,16 +172,35 @@ meas tran d25 find s2d at=1593.75n
 let gain = (dq3 - dq5) / (vq3 - vq5)
 let gain_per_mv = gain / 1000
 let offset_mv = 1000 * ((dq3 + dq5) / (2 * gain) - (vq3 + vq5) / 2)
-* trial_mv: the smaller of the two quiet-preceded small inputs, as they reached the comparator
-let trial_mv = 1000 * vq3
-if -vq5 < vq3
-  let trial_mv = -1000 * vq5
-end
-* memory_mv: the input-referred shift left by the previous opposite 0.5 V trial, at the latch's
-* start. Each pair of neighbouring small trials (+0.5 mV at cycle c after -0.5 V, -0.5 mV at
-* c + 2 after +0.5 V) gives it as half the difference of d / gain less that of the two
-* quiet-preceded trials, which cancels the offset and, to first order, the slow drift of the
-* floating inputs (their leakage); the largest magnitude over the five pairs
+* the ten counted trials as they reached the comparator, signed to the intended sign (positive
+* at cycles 7, 11, ..., 23, negative at 9, 13, ..., 25)
+let trials = vector(10)
+let trials[0] = v7
+let trials[1] = -v9
+let trials[2] = v11
+let trials[3] = -v13
+let trials[4] = v15
+let trials[5] = -v17
+let trials[6] = v19
+let trials[7] = -v21
+let trials[8] = v23
+let trials[9] = -v25
+* trial_min_mv, trial_max_mv: the smallest and largest of them (a negative trial_min_mv is a
+* trial of the wrong sign); trials_bad: how many are of the wrong sign or over 0.5 mV (they
+* prove nothing about a decision at +/-0.5 mV), added to errors below
+let trial_min_mv = 1000 * vecmin(trials)
+let trial_max_mv = 1000 * vecmax(trials)
+let trials_bad = length(trials) * mean((trials le 0) + (trials gt 0.5m))
+* memory_mv: the input-referred shift left by the previous opposite 0.5 V trial at the latch's
+* start, with d = gain (vin + offset + shift). Each pair of neighbouring small trials (positive at
+* cycle c after -0.5 V, negative at c + 2 after +0.5 V: shifts of opposite sign) gives it as half
+* the difference of d / gain less that of the two quiet-preceded trials, which had the same
+* steps: this cancels the offset and the inputs' slow drift, and keeps what the large trial
+* left both in the comparator and on its floating inputs; the largest magnitude over the five
+* pairs. The two parts, from the pairs' inputs as measured (v7, v9, ...), are printed beside it:
+* mem_cmp_mv, the comparator's own (d / gain less the pair's own inputs), and mem_in_mv, the
+* inputs' (the pair's inputs less the quiet-preceded pair's), each the largest magnitude over
+* the five pairs, signed: negative is a shift towards the previous large trial's decision.
 let mems = vector(5)
 let mems[0] = ((d7 - d9) / gain - (vq3 - vq5)) / 2
 let mems[1] = ((d11 - d13) / gain - (vq3 - vq5)) / 2
@@ -157,9 +208,29 @@ let mems[2] = ((d15 - d17) / gain - (vq3 - vq5)) / 2
 let mems[3] = ((d19 - d21) / gain - (vq3 - vq5)) / 2
 let mems[4] = ((d23 - d25) / gain - (vq3 - vq5)) / 2
 let memory_mv = 1000 * vecmax(abs(mems))
-* drift_mv: the change of inp - inn between cycles 7 and 9 and cycles 23 and 25 (1 us), from the
-* small trials' common part d / gain: the leakage of the floating inputs
-let drift_mv = 1000 * ((d23 + d25) - (d7 + d9)) / (2 * gain)
+let memc = vector(5)
+let memc[0] = ((d7 - d9) / gain - (v7 - v9)) / 2
+let memc[1] = ((d11 - d13) / gain - (v11 - v13)) / 2
+let memc[2] = ((d15 - d17) / gain - (v15 - v17)) / 2
+let memc[3] = ((d19 - d21) / gain - (v19 - v21)) / 2
+let memc[4] = ((d23 - d25) / gain - (v23 - v25)) / 2
+let memi = mems - memc
+let mem_cmp_mv = 1000 * memc[0]
+let mem_in_mv = 1000 * memi[0]
+let k = 1
+while k < 5
+  if abs(memc[k]) > abs(mem_cmp_mv / 1000)
+    let mem_cmp_mv = 1000 * memc[k]
+  end
+  if abs(memi[k]) > abs(mem_in_mv / 1000)
+    let mem_in_mv = 1000 * memi[k]
+  end
+  let k = k + 1
+end
+* drift_mv: the change of the floating inputs' own part of inp - inn (their leakage) between
+* cycles 7 and 9 and cycles 23 and 25 (1 us): the mean of each pair as measured, whose equal
+* and opposite steps cancel
+let drift_mv = 1000 * ((v23 + v25) - (v7 + v9)) / 2
 * margin_mv: the smallest stage-2 output difference at the latch's start of the ten small
 * trials after a large one, signed to the right answer
 let margins = vector(10)
@@ -185,9 +256,13 @@ set margin_s = "$&margin_mv"
 set ion_s = "$&ion_ua"
 set gain_s = "$&gain_per_mv"
 set mem_s = "$&memory_mv"
+set memc_s = "$&mem_cmp_mv"
+set memi_s = "$&mem_in_mv"
 set drift_s = "$&drift_mv"
 set off_s = "$&offset_mv"
-set trial_s = "$&trial_mv"
+set tmin_s = "$&trial_min_mv"
+set tmax_s = "$&trial_max_mv"
+set tbad_s = "$&trials_bad"
 * the rest on a uniform 50 ps grid
 linearize v(dcmp) v(dcmpb) v(vss2)
 let dt = 50e-12
@@ -199,9 +274,13 @@ let margin_mv = $margin_s
 let ion_ua = $ion_s
 let gain_per_mv = $gain_s
 let memory_mv = $mem_s
+let mem_cmp_mv = $memc_s
+let mem_in_mv = $memi_s
 let drift_mv = $drift_s
 let offset_mv = $off_s
-let trial_mv = $trial_s
+let trial_min_mv = $tmin_s
+let trial_max_mv = $tmax_s
+let trials_bad = $tbad_s
 * on_ns: longest run of samples with I(vss2) above 10% of the on-current
 let run = 0
 let best = 0
@@ -220,8 +299,8 @@ end
 let on_ns = best * 1e9
 * errors: wrong-sign decisions of the ten small trials after a large one (cycles 7, 9, ..., 25;
 * dcmp read at the rising edge that ends the cycle, where the controller samples it; expected
-* 1, 0, 1, ...); valid_ns: cycle start to dcmp or dcmpb, whichever rises, at 90% of vdda,
-* worst over the same cycles (no rise inside a cycle reads as 1 s and fails the row)
+* 1, 0, 1, ...), plus trials_bad; valid_ns: cycle start to dcmp or dcmpb, whichever rises, at
+* 90% of vdda, worst over the same cycles (no rise inside a cycle reads as 1 s and fails the row)
 let errors = 0
 let valid_worst = 0
 let c = 7
@@ -260,15 +339,20 @@ while c < 26
   let want = 1 - want
 end
 let valid_ns = valid_worst * 1e9
+let errors = errors + trials_bad
 print errors
 print margin_mv
 print valid_ns
 print on_ns
 print gain_per_mv
 print memory_mv
+print mem_cmp_mv
+print mem_in_mv
 print drift_mv
 print offset_mv
-print trial_mv
+print trial_min_mv
+print trial_max_mv
+print trials_bad
 print ion_ua
 * CPU time of this run (ngspice analysis time; CI prints it a bench)
 rusage time

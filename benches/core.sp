@@ -15,7 +15,8 @@ core: comparator_core alone, eight decisions at +/-1 mV, phases through 200 Ohm
 *         i_stage1_ua (the core's average vdda current late in a latch phase, 420..435 ns,
 *         with stage 2 off and the latch settled: stage 1's static current), gain_per_mv and
 *         offset_mv (stage 2's output difference as the latch starts, per mV of input, and
-*         the input offset that it shows)
+*         the input offset that it shows), on_ns (longest unbroken time stage 2's rail current
+*         through vss2 stays above 10% of its on-current)
 * ==========================================================================================
 
 * ---------------------------------------------------------------- include and options
@@ -31,8 +32,11 @@ Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
 * the core's own supply current, through a 0 V ammeter
 Vcore vdda vddc 0
+* stage 2's NMOS return, sensed across 10 Ohm with 100 pF beside it (1 ns), as the comparator
+* bench senses it
 Vss2 vss2s 0 0
 Rss2 vss2s vss2 10
+Css2 vss2 0 100p
 Ibn vdda vbn 1u
 Rbn vdda vbn 10meg
 XMbn vbn vbn 0 0 sg13_lv_nmos w=1u l=2u
@@ -78,7 +82,7 @@ C2 dcmpb 0 5f
 
 * ---------------------------------------------------------------- probes and control
 .control
-save v(dcmp) v(dcmpb) v(phi_lat) v(vdda) i(Vcore) v(xdut.s2p) v(xdut.s2n) v(inp) v(inn)
+save v(dcmp) v(dcmpb) v(phi_lat) v(vdda) i(Vcore) v(xdut.s2p) v(xdut.s2n) v(inp) v(inn) v(vss2)
 tran 50p 500n
 meas tran vdd_run avg v(vdda) from=1n to=499n
 * decision k is read 1 ns before the end of cycle k (k = 0..7); +1 mV on even k wants dcmp = 1
@@ -119,5 +123,33 @@ let offset_mv = 1000 * ((d4 + d5) / (2000 * gain_per_mv) - (v4 + v5) / 2)
 meas tran icore avg i(Vcore) from=420n to=435n
 let i_stage1_ua = 1e6 * icore
 print errors valid_ns i_stage1_ua gain_per_mv offset_mv
+* on_ns: the longest unbroken time that stage 2's rail current (through vss2's 10 Ohm) stays
+* above 10 % of its on-current, which is averaged late in cycle 5's amplify phase (after the
+* equalisation); on a uniform 50 ps grid
+meas tran i_on avg v(vss2) from=327.5n to=340.5n
+let thr = 0.1 * i_on
+set thr_s = "$&thr"
+linearize v(vss2)
+let thr = $thr_s
+let dt = 50e-12
+let n = length(time)
+let run = 0
+let best = 0
+let k = 0
+while k < n
+  if v(vss2)[k] > thr
+    let run = run + dt
+    if run > best
+      let best = run
+    end
+  else
+    let run = 0
+  end
+  let k = k + 1
+end
+let on_ns = best * 1e9
+print on_ns
+* CPU time of this run (ngspice analysis time; CI prints it a bench)
+rusage time
 .endc
 .end

@@ -34,6 +34,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import signal
 import subprocess
@@ -310,6 +311,9 @@ def figures(out, work, home, tmp, start):
     print(f"die_area_um2 = {m['die_area_um2']:.1f}")
     print(f"utilization_pct = {100 * m['utilization']:.1f}")
     print(f"# wall time {wall:.0f} s ({wall / 60:.1f} min)")
+    # CPU time of every tool the flow ran (make, Yosys, OpenROAD, KLayout), for make times
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu_s = {r.ru_utime + r.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

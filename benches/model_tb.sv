@@ -1,5 +1,5 @@
 // ============================================================================================
-// model_tb -- test bench of the real-number model for the model and staircase benches
+// model_tb -- the real-number model's test bench: model bench (Verilator), staircase (Icarus)
 // Ports : none (top); drives tulsar_model's VIN, VREF, CLK, RST_N and reads DOUT, DRDY
 // Role  : runs the model as the macro runs: reset, the start-up trim search, then conversions
 //         back to back, and writes what it converted to the file +out=FILE:
@@ -43,7 +43,7 @@ module model_tb;
         @(posedge drdy);
         #1;
         if ($isunknown(dout)) $fatal(1, "model_tb: DOUT unknown");
-        code = dout;
+        code = int'(dout);
     endtask
 
     // the transition to code k: the least VIN that converts to k or above. lo comes in as a

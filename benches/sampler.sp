@@ -19,8 +19,9 @@ tulsar sampler bench: sampler + cdac + vcm loaded by the comparator; conversions
 *         specified 1 kOhm.
 * Prints: ron_max_kohm ron_min_kohm ron_spread_kohm dtau_ns settle_err_lsb settle_move_lsb
 *         vtop_min_v vtop_max_v q_lost_fc vdiff_drift_lsb alpha_top code_offset_lsb
-*         dac_settle_ns i_vcm_ua dvcm_err_mv, in this order (definitions beside each in the
-*         control section)
+*         dac_settle_ns i_vcm_ua dvcm_err_mv, in this order; then, for the macro's user (no
+*         row), cin_up_pf cin_dn_pf i_track_hi_ua i_track_lo_ua q_edge_hi_fc q_edge_lo_fc
+*         (definitions beside each in the control section)
 * What it runs, in full: doc/design-notes.md, Block notes, sampler bench.
 * ==========================================================================================
 
@@ -325,6 +326,45 @@ meas tran m_dq3 find vdiff at=2440n
 meas tran m_dq2 find vdiff at=440n
 let dvcm_err_mv = (m_dq3 - m_dq2) / 1m
 echo "dvcm_err_mv = $&dvcm_err_mv"
+
+* ---- what VIN's source sees, from the current through its 1 kOhm, (v(vsrc) - v(vin)) / 1 kOhm,
+*      positive into the macro. Each measure below has a name of its own and is used by its
+*      figure's line, so one that fails leaves no value behind and voids the run.
+let iin = (v(vsrc) - v(vin)) / 1k
+* i_track_hi_ua, i_track_lo_ua: the mean input current over the 20 ns before the sampling edge at
+* VIN 1.0 V (edge 1) and 0 (edge 2), 375 ns after the step: what is left once tracking has
+* settled (mostly the switches' gate tunnelling into the bus, which leaves through the source)
+meas tran m_ith avg iin from=359n to=379n
+meas tran m_itl avg iin from=1359n to=1379n
+let i_track_hi_ua = m_ith / 1u
+let i_track_lo_ua = m_itl / 1u
+echo "i_track_hi_ua = $&i_track_hi_ua"
+echo "i_track_lo_ua = $&i_track_lo_ua"
+* cin_up_pf, cin_dn_pf: the effective input capacitance, the charge the source delivers over a
+* tracking phase for its 1.0 V step, less the settled current's share (the mean of
+* i_track_hi and i_track_lo over the phase), over the step. Both phases follow a conversion that
+* ended at the code of VIN's old value, as in use: down, tracking 2 (from te1, where the plates
+* rejoin the bus; step to 0 at te1 + 0.5 ns; to 1 ns before edge 2); up, tracking 3 (from te2;
+* step to 1.0 V at te2 + 0.5 ns; to 11 ns before edge 3, ahead of the vcm disturbance, 17
+* tracking time constants after the step). They include the bus capacitor and the plates, and
+* the bus's own offset from VIN's old value that the sampling edge and the plates' return left.
+meas tran m_qdn integ iin from=1005n to=1379n
+meas tran m_qup integ iin from=2005n to=2369n
+let cin_dn_pf = (m_qdn - (m_ith + m_itl) / 2 * 374n) / (-1.0) / 1p
+let cin_up_pf = (m_qup - (m_ith + m_itl) / 2 * 364n) / 1.0 / 1p
+echo "cin_up_pf = $&cin_up_pf"
+echo "cin_dn_pf = $&cin_dn_pf"
+* q_edge_hi_fc, q_edge_lo_fc: the charge through the source from 1 ns before the sampling edge
+* to 10 ns after it (top switches open at ts, the input TG at ts + 0.5 ns, the plates leave the
+* bus at ts + 1 ns), at VIN 1.0 V (edge 1) and 0 (edge 2); positive: the source delivers it
+* into the macro, negative: the macro pushes it back into the source. The settled current's
+* share over the 11 ns (i_track x 11 ns) is included, as the source carries it too.
+meas tran m_qeh integ iin from=379n to=390n
+meas tran m_qel integ iin from=1379n to=1390n
+let q_edge_hi_fc = m_qeh / 1f
+let q_edge_lo_fc = m_qel / 1f
+echo "q_edge_hi_fc = $&q_edge_hi_fc"
+echo "q_edge_lo_fc = $&q_edge_lo_fc"
 * CPU time of this run (ngspice analysis time; CI prints it a bench)
 rusage time
 .endc

@@ -6,10 +6,13 @@
 tulsar design review
 ====================
 
-Three reviews are entered here: DR1 to DR9, the plan's design review (nothing simulated, hand
-estimates); R2-1 to R2-4, the second review of the plan; R3-1 to R3-10, the review of the
-first cut on transistors (netlists and benches read, and runs of the landed commit with
-``signoff sim`` at one bench and one corner). Severity: *high* where a binding row could pass
+Four reviews are entered here: DR1 to DR9, the plan's design review (nothing simulated, hand
+estimates), and DR10, the same review's finding on the step that brings CI to two cores; R2-1
+to R2-4, the second review of the plan; R3-1 to R3-10, the review of the first cut on
+transistors (netlists and benches read, and runs of the landed commit with ``signoff sim`` at
+one bench and one corner); R4-1 to R4-7, the review of the commit on which every row was
+first signed off (bc3c13c: its CI run repeated on a clean clone, and held-out levels and
+conditions run on it). Severity: *high* where a binding row could pass
 on a wrong design or fail on a good one, *medium* where a plan budget or a figure's meaning is
 at stake, *low* for the rest. Rows named here are the sign-off rows (``signoff/tulsar.toml``
 and the locked limits); their figures are in the README's results table, generated from the
@@ -83,6 +86,13 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
      - high
      - tcross from the ramp itself; measured against a separate running-state run.
      - rows bias_startup, startup_released, bias_running.
+   * - DR10
+     - CI on 2 cores cannot hold a clocked temperature hold: cal alone took 208 core-minutes
+       against a budget of about 190, and a clocked hold adds three runs a draw.
+     - medium
+     - Each cal phase's CPU measured before cutting (design notes, "Cal bench on 2 cores");
+       the clocked hold is a make target outside CI (R4-2); the cuts are R4-1's.
+     - the 2-core CI run (README, results; make times); ``make temphold-clocked``.
    * - R2-1
      - Trim set at one temperature, used at another.
      - high
@@ -184,6 +194,79 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
        clkgen; the comparator's noise, estimated from .noise, injected as a seeded source in
        the converter benches; each run prints the setting it ran through on.
      - rows phases_gated, first_setting_staircase, first_setting_cal; supply_current.
+   * - R4-1
+     - CI would take about 165 minutes on a 2-core machine (about 330 core-minutes), past
+       the 120 minutes in which a run lands.
+     - high
+     - The cal draw profiled phase by phase and cut where the time went (design notes, "Cal
+       bench on 2 cores"): solver reltol 3e-4 in the cal deck (the same codes), narrower
+       windows for the bench phases from the earlier phases' results (112 cycles a draw, from
+       121); the model
+       bench's long runs in Verilator (the reset test stays in Icarus); the planted fault
+       stage2_switch_on moved to the core's own short bench (row core_powered). CI prints
+       its wall time and every bench's CPU time with their sum (make times).
+     - the 2-core CI run (README, results); pending key ci_time while it is over 100 minutes.
+   * - R4-2
+     - trim_temperature_hold is judged on the preamplifier held in its amplify state; what the
+       row promises is a property of the clocked comparator.
+     - high
+     - ``make temphold-clocked``, outside CI: on each of 5 draws a corner, the controller's
+       search at -40 C on the clocked comparator, the clocked offset at 85 C with that code
+       forced, and the reverse, one seed in all three runs. The static row stays in CI, its
+       about-line naming it the preamplifier's share. Run: 29 of 30 directions within
+       +/-0.6 mV; tt draw 1 reads 0.79 mV (search residual 0.39 mV plus the clocked drift
+       0.40 mV), still open.
+     - ``make temphold-clocked`` (design notes, "Trim held over temperature, clocked"); pending
+       key trim_hold_clocked while a figure is outside +/-0.6 mV.
+   * - R4-3
+     - The one requirement not built (a script of the project's own for LU.b and the
+       wide-line spacing) was written down nowhere; the layout script asserted both rules in
+       a comment.
+     - low
+     - The README's "Not built" says so, with the reason (the sign-off's drc runs the kit's
+       deck with LU.b, M1.e, M1.f, M2.e to M5.f and TM2.bR, and the project writes no copy of
+       a check its sign-off makes); the layout script says it is designed for both rules and
+       measures neither. Ties and spacing unchanged.
+     - the sign-off's drc check of comparator_core (its log lists each rule as executed).
+   * - R4-4
+     - The comparator bench's small trials reached the comparator at 0.25 to 0.43 mV, and the
+       ten that comparator_sign counts were not printed, so their sizes were unknown.
+     - high
+     - Each of the ten counted trials is measured 1 ns before its latch starts and printed as
+       trial_min_mv and trial_max_mv; one over 0.5 mV or of the wrong sign counts as an error
+       (trials_bad). The bottom-plate step is tsm / kc (tsm 0.27 mV, kc 0.85, the measured
+       coupling), so that no counted trial exceeds 0.5 mV at tt, ss_cold and ff_hot (design
+       notes, "Comparator bench trials at most 0.5 mV").
+     - rows comparator_sign (errors, with trials_bad), comparator_memory.
+   * - R4-5
+     - Held-out levels and conditions: 16 staircase levels beside the array's and the
+       bridge's transitions and at both ends; the comparator at +/-0.3 mV on the extracted
+       core; the comparator bench at four crossings; the bias at four crossings.
+     - low
+     - None needed: every case passed (every level exact at tt, ss_cold and ff_hot on the
+       first integration setting, the model agreeing on every code; the comparator resolving
+       at all three corners; the comparator's rows met at the crossings, memory 0.061 mV at
+       worst; the bias starting). The crossings that miss elsewhere are the next step's work.
+     - the fourth review's runs on bc3c13c (passed).
+   * - R4-6
+     - The datasheet's slack line gave only the worst of setup and hold.
+     - low
+     - Setup and hold slack at each Liberty corner on their own lines, from the flow bench's
+       log, generated by doc/gen_results.py.
+     - datasheet, section 3 (the flow bench of the CI run it names); row flow_slack.
+   * - R4-7
+     - What a user looks for and the datasheet did not give: input capacitance and charge at
+       the sampling edge, supply current at every corner, ENOB, SFDR and THD near Nyquist and
+       at a low frequency, a figure of merit, each block's area.
+     - medium
+     - The sampler bench prints the bus capacitance VIN's source charges going up and down
+       (cin_up_pf, cin_dn_pf), the charge it delivers at the sampling edge (q_edge_hi_fc,
+       q_edge_lo_fc) and the settled input current (i_track_hi_ua, i_track_lo_ua); the model
+       bench prints SFDR, THD and ENOB near Nyquist and at a low frequency; the datasheet's
+       generated table gives them, the supply current at every corner and a Walden figure of
+       merit at tt (VDDA and VREF); doc/gen_area.py gives each block's area (the core drawn,
+       the rest estimated, said so).
+     - datasheet, sections 1 and 3 (the CI run they name).
 
 Notes
 -----

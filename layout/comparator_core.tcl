@@ -11,9 +11,11 @@
 # centred on x = 0 and mirrored about it. Layers: Metal1 inside the devices and on the ties,
 # Metal2 vertical stubs from each contact or gate to its track, Metal3 horizontal tracks (a
 # channel below and above each row), Metal4 vertical trunks between tracks of one net.
-# Wide-line spacing (M1.e/f, M2.e/f..M5.e/f): routing is at most 0.3 um wide; the only wider
-# shapes, the dummies' Metal1 and the capacitors' Metal5 plates, keep 0.24 um and more.
-# LU.b: a substrate tie runs between every two rows, so no N+ lies 20 um from one.
+# Designed for the wide-line spacing rules (M1.e/f, M2.e/f..M5.e/f): routing is at most 0.3 um
+# wide; the only wider shapes, the dummies' Metal1 and the capacitors' Metal5 plates, are
+# drawn 0.24 um and more apart. Designed for LU.b: a substrate tie runs between every two rows.
+# This script measures neither rule: the sign-off's drc check runs the kit's deck, which
+# judges both (README, "Not built").
 # To add a device: add its line to its row (and its nets to that row's channels).
 # ==========================================================================================
 

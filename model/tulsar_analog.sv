@@ -1,5 +1,5 @@
 // ============================================================================================
-// tulsar_analog -- real-number model of tulsar's analog part (SystemVerilog, Icarus -g2012)
+// tulsar_analog -- real-number model of tulsar's analog part (SystemVerilog; Icarus, Verilator)
 // Ports : vin, vref (real); clk, trk, cmp_en, d[9:0], trim[6:0], hs in; dcmp out
 // Role  : the sampler, the split capacitor DAC with its bridge and the trimmed comparator,
 //         written as their equations. Every number comes from a parameter file that a bench
@@ -162,8 +162,8 @@ module tulsar_analog #(
         int fd, r, k;
         string key, plate;
         real a, b;
-        int seen_off, seen_step, seen_noise, seen_jit, seen_temp, seen_cb, seen_cpt, seen_cpl;
-        int seen_cdum, seen_cpd;
+        bit seen_off, seen_step, seen_noise, seen_jit, seen_temp, seen_cb, seen_cpt, seen_cpl;
+        bit seen_cdum, seen_cpd;
         seen_off = 0; seen_step = 0; seen_noise = 0; seen_jit = 0; seen_temp = 0; seen_cb = 0;
         seen_cpt = 0; seen_cpl = 0; seen_cdum = 0; seen_cpd = 0;
         for (k = 0; k <= 10; k++) begin c_plate[k] = 0.0; n_units[k] = 0; end
@@ -179,7 +179,7 @@ module tulsar_analog #(
                 r = $fscanf(fd, "%s %g", plate, a);
                 if (r != 2) $fatal(1, "tulsar_analog: %s: bad unit line", fname);
                 if (plate == "t") k = 10;
-                else if (plate.len() == 1 && plate[0] >= "0" && plate[0] <= "9") k = plate[0] - "0";
+                else if (plate.len() == 1 && plate[0] >= "0" && plate[0] <= "9") k = plate.atoi();
                 else $fatal(1, "tulsar_analog: %s: no plate %s", fname, plate);
                 c_plate[k] += a;
                 n_units[k] += 1;

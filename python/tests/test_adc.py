@@ -1,4 +1,4 @@
-"""Tests of DNL, INL and SNDR (python/tulsar_meas/adc.py): signals with known answers."""
+"""Tests of DNL, INL, SNDR, THD, SFDR and ENOB (python/tulsar_meas/adc.py): signals with known answers."""
 import math
 import os
 import sys
@@ -113,6 +113,98 @@ class Sndr(unittest.TestCase):
             adc.sndr_db(bad, 2039)
         with self.assertRaises(MeasurementError):
             adc.sndr_db(np.full(4096, 5.0), 2039)   # no signal
+
+
+def tone(n, bin_, dbc, amp=0.45, phase=0.7):
+    """A tone in bin bin_ of an n-point record, dbc below a carrier of amplitude amp (power
+    ratio), as a function of the sample index k."""
+    a = amp * 10 ** (dbc / 20)
+    return lambda k: a * np.sin(2 * math.pi * bin_ * k / n + phase)
+
+
+def with_tones(n, m, *tones, bits=12):
+    """A 12-bit quantised sine of amplitude 0.9 of full scale (0.45 about 0.5) in bin m, plus
+    the tones (functions of k): its own harmonics are near -108 dBc, below the 0.1 dB asked."""
+    return quantised_sine(n, m, 0.9, bits=bits, extra=lambda k: sum(t(k) for t in tones))
+
+
+class Spectral(unittest.TestCase):
+    N = 4096
+
+    def test_hd3(self):
+        # HD3 at -60 dBc, low frequency and near Nyquist (its bin folds to 2021): THD -60, SFDR 60
+        for m in (67, 2039):
+            c = with_tones(self.N, m, tone(self.N, 3 * m, -60))
+            self.assertAlmostEqual(adc.thd_db(c, m), -60.0, delta=0.1, msg=f"bin {m}")
+            self.assertAlmostEqual(adc.sfdr_db(c, m), 60.0, delta=0.1, msg=f"bin {m}")
+
+    def test_folded_harmonics_add(self):
+        # HD2 at -60 (aliases to bin 18) and HD5 at -66 dBc (to bin 2003) near Nyquist: THD is
+        # their power sum, SFDR the larger
+        n, m = self.N, 2039
+        self.assertEqual(adc.harmonic_bins(m, n), {2: 18, 3: 2021, 4: 36, 5: 2003})
+        c = with_tones(n, m, tone(n, 2 * m, -60), tone(n, 5 * m, -66))
+        self.assertAlmostEqual(adc.thd_db(c, m), 10 * math.log10(1e-6 + 10 ** -6.6), delta=0.1)
+        self.assertAlmostEqual(adc.thd_db(c, m), -59.03, delta=0.1)
+        self.assertAlmostEqual(adc.sfdr_db(c, m), 60.0, delta=0.1)
+
+    def test_harmonics_two_to_five_only(self):
+        # HD6 at -50 dBc is no part of THD (HD3 at -70 is), but it is SFDR's spur
+        n, m = self.N, 67
+        c = with_tones(n, m, tone(n, 6 * m, -50), tone(n, 3 * m, -70))
+        self.assertAlmostEqual(adc.thd_db(c, m), -70.0, delta=0.1)
+        self.assertAlmostEqual(adc.sfdr_db(c, m), 50.0, delta=0.1)
+
+    def test_spur_not_harmonic(self):
+        # a spur in bin 1000 at -55 dBc sets SFDR, not THD; the record's DC (code 512) is no spur
+        n, m = self.N, 2039
+        c = with_tones(n, m, tone(n, 1000, -55), tone(n, 3 * m, -65))
+        self.assertAlmostEqual(adc.sfdr_db(c, m), 55.0, delta=0.1)
+        self.assertAlmostEqual(adc.thd_db(c, m), -65.0, delta=0.1)
+
+    def test_spur_at_nyquist(self):
+        # a tone at N/2 carrying 1e-6 of the carrier's power: SFDR 60 dB (bin N/2 weighs once)
+        n, m = self.N, 67
+        a = 0.45 / math.sqrt(2) * 1e-3            # power a^2 against the carrier's 0.45^2 / 2
+        c = with_tones(n, m, lambda k: a * np.cos(math.pi * k), bits=16)
+        self.assertAlmostEqual(adc.sfdr_db(c, m), 60.0, delta=0.1)
+
+    def test_enob(self):
+        self.assertAlmostEqual(adc.enob_bits(61.96), 10.0, places=9)
+        self.assertAlmostEqual(adc.enob_bits(1.76), 0.0, places=9)
+        self.assertAlmostEqual(adc.enob_bits(56.0), 9.010, places=3)
+        # an ideal 10-bit quantiser near full scale: 10 bits
+        c = quantised_sine(4096, 2039, 0.999)
+        f = adc.spectral(c, 2039)
+        self.assertAlmostEqual(f["enob"], 10.0, delta=0.07)
+        self.assertEqual(f["sndr"], adc.sndr_db(c, 2039))
+        self.assertEqual(f["sfdr"], adc.sfdr_db(c, 2039))
+        self.assertEqual(f["thd"], adc.thd_db(c, 2039))
+        with self.assertRaises(MeasurementError):
+            adc.enob_bits(float("nan"))
+
+    def test_worst_index_either_order(self):
+        self.assertEqual(adc.worst_index([57.2, 57.6], low_is_worse=True), 0)
+        self.assertEqual(adc.worst_index([57.6, 57.2], low_is_worse=True), 1)
+        self.assertEqual(adc.worst_index([-62.0, -58.0], low_is_worse=False), 1)
+        self.assertEqual(adc.worst_index([-58.0, -62.0], low_is_worse=False), 0)
+        for bad in ([], [57.0, float("nan")], [[57.0, 58.0]]):
+            with self.assertRaises(MeasurementError):
+                adc.worst_index(bad, low_is_worse=True)
+        with self.assertRaises(MeasurementError):
+            adc.worst_index([1.0, 2.0], low_is_worse="low")
+
+    def test_garbled(self):
+        c = with_tones(self.N, 2039, tone(self.N, 3 * 2039, -60))
+        nan = c.copy()
+        nan[7] = float("nan")
+        for f in (adc.thd_db, adc.sfdr_db, adc.spectral):
+            for bad, b in (([], 2039), (c[:4095], 2039), (nan, 2039), (c.reshape(64, 64), 31),
+                           (c, 0), (c, 2048), (c, 2040), (c, 2039.0)):
+                with self.assertRaises(MeasurementError, msg=f"{f.__name__} bin {b!r}"):
+                    f(bad, b)
+            with self.assertRaises(MeasurementError):
+                f(np.full(self.N, 512.0), 2039)   # no signal
 
 
 if __name__ == "__main__":

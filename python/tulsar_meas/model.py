@@ -1,10 +1,14 @@
 """==========================================================================================
-tulsar_meas.model -- the real-number model's parameter file, and running it in Icarus
-Used by : benches/model.py, benches/staircase.py
+tulsar_meas.model -- the real-number model's parameter file, and running it in Icarus or Verilator
+Used by : benches/model.py (Verilator), benches/staircase.py (Icarus)
 ==========================================================================================
 The parameter file holds what model/tulsar_analog.sv reads: one 'unit PLATE C' line a unit
 capacitor, the bridge, the dummy, the wire loads, the comparator's offset at zero trim current,
 its trim step and noise, the clock's jitter, the temperature and the tracking lag tau(v).
+The same sources build in Icarus (build: vvp, under a second to compile) and in Verilator 5
+(build_verilator: a C++ binary, about 7 s of one core to compile, and 20 to 30 times quicker to
+run a dnl or sine record); both read the same plusargs and write the same out file, byte for
+byte (python/tests/test_model.py).
 """
 import os
 import re
@@ -34,22 +38,54 @@ def write_params(path, caps, x0, step, noise_v, taus, temp_k, provenance):
 
 
 def build(d):
-    """Compile the model and its test bench into the run folder; returns the vvp path."""
-    return run.build_vvp(d, list(SOURCES), "model_tb", out="model_tb.vvp")
+    """Compile the model and its test bench with Icarus into the run folder; returns the command
+    that runs it (for simulate)."""
+    return ["vvp", "-n", run.build_vvp(d, list(SOURCES), "model_tb", out="model_tb.vvp")]
 
 
-def simulate(d, vvp, params, out, mode, *plusargs):
-    """Run the model bench in folder d; returns the out file's lines. A run that fails, or
-    whose file does not end with '# end', raises BenchError."""
-    cmd = ["vvp", "-n", vvp, f"+mode={mode}", f"+out={out}", f"+tulsar_params={params}", *plusargs]
+def verilator_cmd(obj):
+    """Verilator's command line for the model bench into folder obj: timing on (the test
+    bench's delays and event waits), one C++ job, no threads, the compiler's default options
+    (no -march), every warning fatal."""
+    return ["verilator", "--binary", "--timing", "--build-jobs", "1", "--top-module", "model_tb",
+            "--Mdir", obj, "-o", "model_tb"] + [os.path.join(run.ROOT, s) for s in SOURCES]
+
+
+def build_verilator(d):
+    """Compile the model and its test bench with Verilator into d/obj_model; returns the command
+    that runs it (for simulate). Its log is d/verilator.log; a failed build raises BenchError."""
+    obj = os.path.join(d, "obj_model")
+    env = dict(os.environ, OBJCACHE="")          # no compiler cache: benches share no results
+    cmd = verilator_cmd(obj)
+    try:
+        r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, env=env)
+    except FileNotFoundError as e:
+        raise run.BenchError(f"verilator is not on PATH: {e}") from e
+    with open(os.path.join(d, "verilator.log"), "w") as fh:
+        fh.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    exe = os.path.join(obj, "model_tb")
+    if r.returncode != 0 or not os.path.isfile(exe):
+        raise run.BenchError(f"verilator failed (exit {r.returncode}), verilator.log:\n"
+                             + (r.stdout + r.stderr)[-2000:])
+    return [exe]
+
+
+def simulate(d, sim, params, out, mode, *plusargs):
+    """Run the model bench in folder d with the command sim (from build or build_verilator);
+    returns the out file's lines. A run that fails, or whose file does not end with '# end',
+    raises BenchError."""
+    args = [f"+mode={mode}", f"+out={out}", f"+tulsar_params={params}", *plusargs]
+    cmd = list(sim) + args
     r = subprocess.run(cmd, cwd=d, capture_output=True, text=True)
     log = r.stdout + r.stderr
-    if r.returncode != 0 or "FATAL" in log or "ERROR" in log:
-        raise run.BenchError(f"the model run failed ({' '.join(cmd[3:])}):\n{log[-2000:]}")
+    # Icarus writes FATAL and ERROR; Verilator %Fatal and %Error (and exits 1)
+    if r.returncode != 0 or any(w in log for w in ("FATAL", "ERROR", "%Fatal", "%Error")):
+        raise run.BenchError(f"the model run failed ({' '.join(args)}):\n{log[-2000:]}")
     p = os.path.join(d, out)
     if not os.path.isfile(p):
         raise run.BenchError(f"the model run wrote no {out}")
-    lines = open(p).read().splitlines()
+    with open(p) as fh:
+        lines = fh.read().splitlines()
     if not lines or lines[-1].strip() != "# end":
         raise run.BenchError(f"{out} does not end with '# end': the run stopped early")
     return lines

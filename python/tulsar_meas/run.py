@@ -2,6 +2,7 @@
 from source, and one ngspice session in the run's own folder."""
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -100,10 +101,13 @@ def write_spiceinit(d):
         fh.write("\n".join(lines) + "\n")
 
 
-def build_vvp(d, sources, top, out="ctrl.vvp"):
-    """Compile SystemVerilog sources (project-relative) with Icarus into the run folder."""
+def build_vvp(d, sources, top, out="ctrl.vvp", params=None):
+    """Compile SystemVerilog sources (project-relative) with Icarus into the run folder; params:
+    {NAME: value} overrides of the top module's parameters."""
     vvp = os.path.join(d, out)
-    cmd = ["iverilog", "-g2012", "-s", top, "-o", vvp] + [os.path.join(ROOT, s) for s in sources]
+    cmd = ["iverilog", "-g2012", "-s", top, "-o", vvp]
+    cmd += [f"-P{top}.{k}={v}" for k, v in (params or {}).items()]
+    cmd += [os.path.join(ROOT, s) for s in sources]
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0:
         raise BenchError("iverilog failed:\n" + r.stdout + r.stderr)
@@ -154,10 +158,19 @@ def ngspice(d, deck_text, name="run", attempts=ATTEMPTS):
     raise BenchError("no ngspice attempt was given")
 
 
+def cpu_children_s():
+    """CPU time (user + system, s) of every process this one has run and waited for."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def main(body):
-    """Run a bench body; any failure to measure exits non-zero with the reason."""
+    """Run a bench body; any failure to measure exits non-zero with the reason. A run that goes
+    through ends with a comment line '# cpu_s = S': the CPU time of the simulators it ran
+    (ngspice, Icarus, Verilator and its compiler, the flow's tools), which make times adds up."""
     try:
         body()
     except Exception as e:  # noqa: BLE001 - every failure must fail the bench
         print(f"bench failed: {type(e).__name__}: {e}", file=sys.stderr)
         sys.exit(1)
+    print(f"# cpu_s = {cpu_children_s():.1f}")

@@ -3,20 +3,25 @@
 //   dcmp = 1 when inp - inn > vos + shift(trim, hs), inn = (vcode - 2048) x 25 uV, inp = 0,
 //   shift = ((2 trim - 127) + (hs ? 0.5 : -0.5)) x step / 2   (raising trim: dcmp = 1 less likely)
 // Expected final code of a phase: the largest code whose decision is 1 on the phase's grid,
-//   full = ceil(2048 - (vos + shift) / 25 uV) - 1,
-//   phase 0 (window 1920..2175, step 1): full, clipped to the window;
-//   phase 1 (whole range, step 1): full;
-//   phases 2 and 3 (whole range, step 8 = 2^(12 - NB_WIDE)): 8 x floor(full / 8).
+//   full = ceil(2048 - (vos + shift) / 25 uV) - 1, on the grid: phases 0 and 1 step 1, phases 2
+//   and 3 step 8 (200 uV), 8 x floor(full / 8); clipped to the phase's window, whose base the
+//   sequencer records (res_lo) and whose span is 2^NB0 (phase 0, about the mid code), 2^NB1
+//   (phase 1) or 8 x 2^NBW (phases 2 and 3) codes. A case with IN_WINDOW = 1 also requires every
+//   phase's answer to lie inside its window, off both ends (the predictions held); one with
+//   IN_WINDOW = 0 (a trim step far from the nominal one) requires phase 2's answer on an end of
+//   its window, which benches/cal.py refuses.
 // The behavioural comparator is clocked as clkgen clocks it: in cycle k only when cmp_en was
 // high through cycle k-1; in a cycle not clocked its decision is unknown, so a read of a cycle
 // that the bench or the controller did not enable fails the case.
-// Each case checks all four phases and the trim code found; GARBLE drives dcmp unknown and
+// Each case checks all four phases, the trim code found and that the cycles clocked after
+// CAL_DONE are exactly the trials; GARBLE drives dcmp unknown and
 // the bench must then report a failure (no result may be read from an unknown decision).
 `timescale 1ns/1ps
 module cal_search_tb;
     parameter real VOS_MV  = 2.0;    // comparator offset
     parameter real STEP_MV = 0.3;    // trim step
     parameter int  GARBLE  = 0;
+    parameter int  IN_WINDOW = 1;
     localparam real VSTEP_MV = 0.025;
 
     logic clk = 0, rst_n = 0, dcmp;
@@ -31,6 +36,10 @@ module cal_search_tb;
     // the enable as it stood through the cycle that this edge ends (sampled before the
     // bench's and the controller's registers move)
     always @(posedge clk) clocked <= (cmp_en === 1'b1);
+    // cycles clocked after CAL_DONE: one a trial, none in vain (a settling cycle clocked costs
+    // a clocked cycle of CPU in the transistor bench)
+    int n_clocked = 0;
+    always @(posedge clk) if (dut.cal_done === 1'b1 && clocked) n_clocked++;
     // decision sampled by the controller at the rising edge: settle it mid-cycle, as the latch
     // regenerates while CLK is low
     always @(negedge clk) begin
@@ -38,14 +47,25 @@ module cal_search_tb;
         else dcmp = (0.0 - (real'(vcode) - 2048.0) * VSTEP_MV) > (VOS_MV + shift_mv(trim, hs));
     end
 
-    function automatic int expect_code(input int t, input logic h, input int p);
+    function automatic int span(input int p);
+        return (p == 0) ? (1 << dut.NB0) : (p == 1) ? (1 << dut.NB1) : (p == 2) ? (8 << dut.NBW2)
+                                                                    : (8 << dut.NBW3);
+    endfunction
+    function automatic int grid(input int p);
+        return (p >= 2) ? 8 : 1;
+    endfunction
+    function automatic int full_code(input int t, input logic h, input int p);
         real x;
         int full;
         x = 2048.0 - (VOS_MV + shift_mv(t, h)) / VSTEP_MV;
         full = $rtoi($ceil(x)) - 1;
-        if (p == 0) return (full < 1920) ? 1920 : (full > 2175) ? 2175 : full;
-        if (p == 1) return full;
-        return 8 * $rtoi($floor(real'(full) / 8.0));
+        return grid(p) * $rtoi($floor(real'(full) / real'(grid(p))));
+    endfunction
+    function automatic int expect_code(input int t, input logic h, input int p, input int lo);
+        int full, hi;
+        full = full_code(t, h, p);
+        hi = lo + span(p) - grid(p);
+        return (full < lo) ? lo : (full > hi) ? hi : full;
     endfunction
 
     int fails = 0;
@@ -64,12 +84,28 @@ module cal_search_tb;
                 $display("FAIL: trim found %0d leaves %f mV", dut.found, VOS_MV + shift_mv(dut.found, 1));
                 fails++;
             end
+            if (n_clocked != dut.NB0 + dut.NB1 + dut.NBW2 + dut.NBW3) begin
+                $display("FAIL: %0d cycles clocked after CAL_DONE, %0d trials", n_clocked,
+                         dut.NB0 + dut.NB1 + dut.NBW2 + dut.NBW3);
+                fails++;
+            end
             for (int p = 0; p < 4; p++) begin
-                int t, e;
+                int t, e, lo, hi, f;
                 t = (p == 0) ? dut.found : (p == 1) ? 63 : (p == 2) ? 0 : 127;
-                e = expect_code(t, 1'b1, p);
+                lo = (p == 0) ? 2048 - span(0) / 2 : int'(dut.res_lo[p]);
+                hi = lo + span(p) - grid(p);
+                e = expect_code(t, 1'b1, p, lo);
+                f = full_code(t, 1'b1, p);
                 if ($isunknown(dut.res[p]) || dut.res[p] != e) begin
                     $display("FAIL: phase %0d trim %0d code %0d, expected %0d", p, t, dut.res[p], e);
+                    fails++;
+                end
+                if (IN_WINDOW && !(f > lo && f < hi)) begin
+                    $display("FAIL: phase %0d answer %0d outside its window %0d..%0d", p, f, lo, hi);
+                    fails++;
+                end
+                if (!IN_WINDOW && p == 2 && (f > lo && f < hi)) begin
+                    $display("FAIL: phase 2 answer %0d inside its window %0d..%0d", f, lo, hi);
                     fails++;
                 end
             end

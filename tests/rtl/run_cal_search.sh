@@ -19,4 +19,7 @@ run() {  # name, expected word, parameters...
 run offset_pos   PASS   -P cal_search_tb.VOS_MV=2.0  -P cal_search_tb.STEP_MV=0.3
 run offset_neg   PASS   -P cal_search_tb.VOS_MV=-3.7 -P cal_search_tb.STEP_MV=0.21
 run offset_large PASS   -P cal_search_tb.VOS_MV=11.913 -P cal_search_tb.STEP_MV=0.4
+run step_low     PASS   -P cal_search_tb.VOS_MV=-5.2 -P cal_search_tb.STEP_MV=0.24
+run step_high    PASS   -P cal_search_tb.VOS_MV=4.4 -P cal_search_tb.STEP_MV=0.40
+run step_far     PASS   -P cal_search_tb.VOS_MV=2.01 -P cal_search_tb.STEP_MV=0.7 -P cal_search_tb.IN_WINDOW=0
 run garbled      FAILED -P cal_search_tb.GARBLE=1

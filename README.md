@@ -91,8 +91,8 @@ simulate its extracted layout (capacitance) with every other block on its schema
 the sign-off's own table calls them; the model's rows (model_dnl, model_inl, model_sndr) come
 from the real-number model, whose parameters are block runs of that same netlist at each
 corner. The comparator's noise in the converter benches and the model is an estimate from
-.noise. Every planted fault was caught in the same run: stage2_switch_on by
-comparator_powered, crossquad_finger by lvs, lsb_termination (the LSB array's termination unit
+.noise. Every planted fault was caught in the same run: stage2_switch_on by core_powered (the
+core's own bench, signoff/comparator_core.toml), crossquad_finger by lvs, lsb_termination (the LSB array's termination unit
 left out) by model_dnl, and trim_sense (one trim bit searched with the wrong sense) by
 logic_bench. The datasheet (doc/datasheet.md, section 3) gives every figure of the same run as
 Min / Typ / Max over the corners, with the SNDR without the tracking lag beside it.
@@ -102,6 +102,18 @@ findings of the design reviews, each with its fix and the run or row that covers
 doc/design_review.rst; each design failure met, with its cause and fix, in
 doc/design-notes.md.
 
+## Not built
+
+- The project's own script that measures two of the kit's layout rules (LU.b, N+ outside a
+  well within 20 um of a substrate tie; and the wide-line spacing of Metal1, Metal2 to 5 and
+  TopMetal2), which the specification lists: not written, because the sign-off's drc check
+  already runs the kit's full KLayout deck with those rules (in the comparator core's run its
+  logs list LU.b, and M1.e, M1.f, M2.e to M5.f and TM2.bR, as executed), and the project writes
+  no copy of a check that its sign-off makes. The comparator core's layout script is drawn for both rules (a substrate tie
+  between every two rows; wide shapes kept apart) and the drc check judges them.
+- The blocks other than the comparator core are not drawn: they are judged on their schematics
+  with estimated wire loads.
+
 ## Use
 
     make typ        # the 8-step staircase through the whole macro on transistors, at tt
@@ -110,18 +122,24 @@ doc/design-notes.md.
 Also `make corners` (the staircase at every corner), `make cal SEED=7` (start-up calibration
 with mismatch; `signoff sim` draws at least two samples, so it runs the two draws 70001 and
 70002 that seed 7 gives, and prints the offset before and after the trim for each),
-`make model-sndr CORNER=tt` (the real-number model at one corner: DNL, INL and SNDR with and
-without the tracking lag, and every parameter it took from that corner's block runs), and
-`make core-lvs` (DRC, LVS and extraction of the comparator core, from its Magic script).
+`make model-sndr CORNER=tt` (the real-number model at one corner, in Verilator: DNL, INL,
+SNDR with and without the tracking lag, SFDR, THD and ENOB, and every parameter it took from
+that corner's block runs), `make core-lvs` (DRC, LVS and extraction of the comparator core,
+from its Magic script), `make temphold-clocked` (outside CI: the trim code found by the
+controller at one end of -40 to 85 C on the clocked comparator, its offset measured at the
+other, 5 draws at each corner run side by side, about 4 to 5 minutes of one core a draw) and `make times` (the CPU
+time of every bench run of the last sign-off runs, by bench, and their sum; CI prints it).
 
 `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that everything that fails stands in signoff/pending, which CI
-prints. The project needs `signoff` on PATH, with ngspice 45 (d_cosim), Icarus Verilog 13, Yosys
-with read_slang, OpenROAD and OpenROAD-flow-scripts (under $FLOW_HOME, platform ihp-sg13g2),
-Magic, netgen, KLayout, numpy and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make
-and python3 from Debian's packages and numpy with pip where it is missing, checks that the
-tools are on PATH, that $PDK_ROOT holds the kit and $FLOW_HOME the platform (a missing one
-fails), and runs `make test`.
+prints. The project needs `signoff` on PATH, with ngspice 45 (d_cosim), Icarus Verilog 13,
+Verilator 5 with a C++ compiler (the model bench), Yosys with read_slang, OpenROAD and
+OpenROAD-flow-scripts (under $FLOW_HOME, platform ihp-sg13g2), Magic, netgen, KLayout, numpy
+and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make, python3, g++ and perl from
+Debian's packages and numpy with pip where it is missing, checks that the tools are on PATH
+(and that Verilator is version 5), that $PDK_ROOT holds the kit and $FLOW_HOME the platform (a
+missing one fails), runs `make test`, and prints its wall time and the CPU time of every
+bench (`make times`) with their sum.
 
 ## Files
 
@@ -132,8 +150,8 @@ fails), and runs `make test`.
 | rtl/ | the controller: sequencer and one SAR register for conversion and trim search |
 | model/ | the real-number model: tulsar_analog.sv (sampler, split DAC, trimmed comparator as equations) and tulsar_model.sv (the macro's pins, the controller inside) |
 | flow/ | the controller's configuration and constraints for OpenROAD-flow-scripts |
-| benches/ | ngspice decks (comparator, core, startup, sampler, clkgen), command benches (staircase, cal, temphold, model, rtl, flow) and the model's and the logic's Icarus test benches |
-| python/ | the benches' measurements (code error, exact codes, offsets, trim reach, comparator noise, DNL, INL, SNDR), the model's block runs and parameter file, their ngspice runner and their tests |
+| benches/ | ngspice decks (comparator, core, startup, sampler, clkgen), command benches (staircase, cal, temphold, temphold_clocked, model, rtl, flow), the cal benches' sequencer, and the model's test bench (Verilator in the model bench, Icarus for the reset test) and the logic's (Icarus) |
+| python/ | the benches' measurements (code error, exact codes, offsets, trim reach, comparator noise, DNL, INL, SNDR, SFDR, THD, ENOB), the model's block runs and parameter file, their ngspice runner, CI's CPU-time report, and their tests |
 | tests/ | test inputs (cases), the controller's, the offset search's and the model's tests in Icarus (rtl), planted faults (faults) |
 | signoff/ | the configurations (tulsar, comparator_core), the locked limits and the pending list |
-| doc/ | datasheet, design reviews and their findings, design notes, the results and its generator, the curves and their script, pictures |
+| doc/ | datasheet, design reviews and their findings, design notes, the results table and its generator, the area table and its generator, the curves and their script, pictures |

@@ -71,6 +71,40 @@ calibrating at -40 C and measuring at 85 C and the reverse. At tt the code-63 of
 clocked comparator adds the latch's share, which the static check lacks. The row judges the
 preamplifier's share only; a clocked check would need two d_cosim sessions a direction.
 
+**Trim held over temperature, clocked (one draw misses).** `make temphold-clocked` (outside CI;
+benches/temphold_clocked.py) runs the cal bench's deck three times a draw, on one seed, so
+that each session draws the same mismatch: the controller's search at -40 C (code_cold), the
+search at 85 C (code_hot) and then the clocked bisection of the offset with code_cold forced,
+and the clocked offset at -40 C with code_hot forced. Extracted comparator core, schematic
+elsewhere, 5 draws a corner (seeds 1 to 5, the same at every corner), run on this tree over
+two sessions (tt and ss_cold, then ff_hot; about 250 s of one core a draw at tt and ff_hot,
+300 s at ss_cold). Hold offsets in mV against the plan's +/-0.6 mV:
+
+| corner | draw | code_cold | code_hot | at 85 C, code_cold | at -40 C, code_hot |
+|---|---|---|---|---|---|
+| tt | 1 | 72 | 70 | **0.7875** | -0.0625 |
+| tt | 2 | 69 | 67 | 0.4375 | -0.3875 |
+| tt | 3 | 59 | 59 | -0.0375 | -0.4125 |
+| tt | 4 | 61 | 59 | 0.5125 | -0.2875 |
+| tt | 5 | 58 | 58 | 0.0125 | 0.0125 |
+| ss_cold | 1 | 74 | 72 | 0.5875 | -0.2625 |
+| ss_cold | 2 | 69 | 69 | 0.1875 | -0.0125 |
+| ss_cold | 3 | 59 | 58 | 0.3625 | -0.4375 |
+| ss_cold | 4 | 60 | 59 | 0.3125 | 0.0125 |
+| ss_cold | 5 | 57 | 57 | 0.2125 | 0.0125 |
+| ff_hot | 1 | 70 | 68 | 0.5375 | -0.4125 |
+| ff_hot | 2 | 67 | 67 | -0.1125 | -0.3125 |
+| ff_hot | 3 | 60 | 60 | -0.0375 | -0.0375 |
+| ff_hot | 4 | 61 | 59 | 0.5125 | -0.2875 |
+| ff_hot | 5 | 59 | 59 | 0.0125 | 0.0125 |
+
+29 of 30 directions hold within 0.6 mV; tt draw 1 reads 0.79 mV at 85 C. Cause: the search at
+-40 C left +0.39 mV there (a residual that the 0.6 mV of offset_after_trim allows), and
+the clocked offset at that code moves by +0.40 mV from -40 to 85 C (code_hot is two codes
+lower); the two add. The static row (the preamplifier's share) holds 0.21 mV worst; the clocked drift is
+larger by the latch's share. Not mended here (it is the trim's step and the latch's drift,
+not a bench fault); trim_hold_clocked stays in signoff/pending with these figures.
+
 ## Clock generator
 
 **True-to-complement skew.** In the first clkgen a pair's complement lagged its true output,
@@ -177,9 +211,32 @@ the kickback and leakage that a floating top plate shows. Fix: the bench drives 
 converter does: inn on a 2.4 pF cap_cmim whose bottom plate is stepped through 200 Ohm, inp on
 an equal cap to ground, both sampled at vcm by kit TGs and left floating for 24 cycles, and it
 prints gain_per_mv, memory_mv (from pairs of neighbouring small trials, which cancel offset and
-drift), drift_mv and trial_mv (the small trials as they reach the inputs: 0.24 to 0.44 mV, as
-the array couples 0.87 to 0.98 of a bottom-plate step and the sampling edge leaves a pedestal).
-With the core as it was: memory_mv 0.009 at tt, 0.06 at ss_cold, 0.04 at ff_hot (schematic).
+drift) and drift_mv. With the core as it was: memory_mv 0.009 at tt, 0.06 at ss_cold, 0.04 at
+ff_hot (schematic).
+
+**Comparator bench trials at most 0.5 mV.** The bench then printed one trial size,
+trial_mv, the smaller of the two quiet-preceded trials (0.39 mV at tt, 0.43 at ss_cold, 0.25 at
+ff_hot in the CI run of aea8b95), not the ten that comparator_sign counts: with a 0.5 mV
+bottom-plate step, a coupling of 0.83 to 0.87 and the floating inputs' pedestal and drift
+added, a counted trial could have reached the comparator above 0.5 mV, which proves nothing
+about a decision at 0.5 mV. Fix: each counted trial is measured 1 ns before its latch starts
+(trial_min_mv, trial_max_mv), one over 0.5 mV or of the wrong sign counts as an error
+(trials_bad), the memory is split into the comparator's part and the inputs' part from the
+measured inputs (mem_cmp_mv, mem_in_mv), drift_mv comes from the measured inputs, and the
+step is ds = tsm / kc with tsm = 0.27 mV and kc = 0.85. Comparator bench, extracted core
+(`signoff sim signoff/tulsar.toml comparator --corner C --out build/try/cmp_C`, one corner a
+run):
+
+| corner | trial_min_mv | trial_max_mv | trials_bad | errors | margin_mv | memory_mv | mem_cmp_mv | mem_in_mv | drift_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.236 | 0.309 | 0 | 0 | 1.88 | 0.0015 | -0.0001 | 0.0015 | -0.0017 |
+| ss_cold | 0.270 | 0.286 | 0 | 0 | 1.88 | 0.0148 | -0.0158 | 0.0010 | -0.0012 |
+| ff_hot | 0.146 | 0.442 | 0 | 0 | 0.84 | 0.0321 | 0.0016 | 0.0309 | -0.207 |
+
+At ff_hot the inputs' own drift (-0.21 mV over 1 us, leakage of the floating 2.4 pF) spreads
+the trials from 0.15 to 0.44 mV; the smaller ones, which still resolve, are the stricter test.
+At tt the memory (0.0015 mV) is so far under the row's 0.1 mV that the sign-off took it for
+another unit; the bench declares memory_mv as printed in mV (as_printed).
 
 **Comparator noise over the plan's budget.** A .noise estimate of the preamplifier in its
 amplify state (python/tulsar_meas/noise.py) gave 237 / 224 / 245 uV rms input-referred at tt /
@@ -367,6 +424,45 @@ LSB low there, while tt and ss_cold read every level right. Candidates, not yet 
 bus switches' gate tunnelling current through the 1 kOhm source (the sampler's settle_err_lsb,
 which includes it, is 0.36 at ff_hot against 0.10 at tt), and vtop's spike at the sampling
 edge. staircase_corners is met at 1 LSB with no margin.
+
+**Cal bench on 2 cores.** CI of aea8b95 spent 12,464 s of ngspice CPU on the cal bench's 60
+draws (208 core-minutes), more than a 2-core machine can give the whole of CI in its 100
+minutes. Measured first, on one tt draw of the bench as it was (scratch run with the
+sequencer printing each phase's start, rusage at each): 139.5 s in all, of which the supply ramp
+5.8 s, the controller's 40-cycle bias wait 18.3 s, its 27-cycle trim search 35.3 s, and the
+bench's four offset phases 16.6 / 23.0 / 19.2 / 19.8 s (phase 0 the code found, 1 code 63, 2
+code 0, 3 code 127), the tail 1.5 s; 117,917 iterations over 34,268 time points (7,061
+rejected), 92 % of it in device loads. The clocked cycles cost about 1.3 to 1.8 s each and the
+idle bias wait about 0.46 s, so the cuts went to the number of clocked cycles and to the cost
+of each:
+- Narrower windows (benches/cal_wrap.sv): each phase bisects a window about the code that the
+  earlier phases predict, 8 / 9 / 7 / 6 trials for phases 0 to 3 (from 8 / 12 / 9 / 9), with
+  the settling cycles of the widest trim changes kept (11 cycles from the trim change to
+  phases 2 and 3's last decisions); 112 cycles a draw (from 121). A result on a window's end
+  is refused, so a wrong prediction fails the bench rather than reading a clipped offset;
+  tests/rtl/run_cal_search.sh checks the windows on a behavioural comparator (offsets near
+  the windows' ends, a step that is low, high and far from the nominal one, and a garbled
+  case that must fail).
+- The solver's relative tolerance in the cal deck at 3e-4 (the configuration's 1e-4 elsewhere):
+  about 0.74 of the CPU, every phase on the same code on the three tt draws compared. At 1e-3 the
+  CPU halved but one tt draw stopped with "timestep too small"; not used.
+- Same offsets as before at tt (offset_after_mv 0.0625, -0.1875, -0.4125) and ss_cold (0.3625,
+  -0.0125, -0.2125) on the draws compared (scratch runs). trim_range_mv came out about 1 mV
+  lower at tt (19.24 to 19.31 against 20.29 and 20.49): phase 2 now starts from code 0 after
+  fewer cycles at other codes, and the trim's history shifts the reach by 0.5 to 1 mV; the
+  shorter history reads lower, the side that the row's 13.5 mV cannot pass wrongly.
+- Not cut: the bias wait and the controller's search, which the rows calibration_time and
+  offset_after_trim judge as the controller runs them; a 5 ns maximum step (stopped gear at
+  ss_cold before, see ci_time in signoff/pending).
+The model bench's long runs (20 capacitor draws of 1023 bisections and the sine records) now run
+in Verilator, compiled in the run folder from the same model/ and rtl/ sources (about 25 to 30 s
+of CPU at tt against 120 s in Icarus); the reset test stays in Icarus. The planted fault
+stage2_switch_on moved from the comparator bench (three 200 s runs) to the core's own bench in
+signoff/comparator_core.toml (three runs of a few seconds), where the row core_powered reads
+stage 2's rail current as the comparator bench does (on_ns 33.1 to 33.2 ns on the extracted
+core, 500 ns under the fault, `signoff run signoff/comparator_core.toml` in the project's
+folder); the first try sensed vss2 without the comparator bench's 100 pF and read 62.35 ns
+under the fault, too close to 62.5 to be caught.
 
 ## Crossings of the specification's ranges (run once, outside CI)
 
