@@ -204,7 +204,10 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
        121); the model
        bench's long runs in Verilator (the reset test stays in Icarus); the planted fault
        stage2_switch_on moved to the core's own short bench (row core_powered). CI prints
-       its wall time and every bench's CPU time with their sum (make times).
+       its wall time and every bench's CPU time with their sum (make times). Run: 101 minutes
+       on 2 cores (198 core-minutes of benches), over the 100 asked by about one; the
+       trapezoidal rule in the cal deck (89 minutes) stopped one draw and was not applied;
+       still open.
      - the 2-core CI run (README, results); pending key ci_time while it is over 100 minutes.
    * - R4-2
      - trim_temperature_hold is judged on the preamplifier held in its amplify state; what the

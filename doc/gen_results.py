@@ -65,17 +65,23 @@ EXTRA = (
 FOM_FIGURES = ("staircase.i_vdda_ua", "staircase.i_vref_ua", "model.enob_bits")
 
 
-def load_config(path):
-    """[[spec]] rows of a configuration and the files it includes: {name: row}."""
+def tables(path, kind):
+    """{name: table} of a configuration's [[kind]] tables and the files it includes (a
+    later file's table of the same name wins, as the configuration's own over its includes)."""
     with open(os.path.join(ROOT, path), "rb") as fh:
         cfg = tomllib.load(fh)
-    rows = {}
+    out = {}
     inc = cfg.get("include")
     for p in ([inc] if isinstance(inc, str) else (inc or [])):
-        rows.update(load_config(p))
-    for r in cfg.get("spec", []):
-        rows[r["name"]] = r
-    return rows
+        out.update(tables(p, kind))
+    for t in cfg.get(kind, []):
+        out[t["name"]] = t
+    return out
+
+
+def load_config(path):
+    """[[spec]] rows of a configuration and the files it includes: {name: row}."""
+    return tables(path, "spec")
 
 
 def limit_text(r):
@@ -171,28 +177,12 @@ def corners(cfg):
 
 def corner_tables(cfg):
     """{corner: its [[corner]] table} of a configuration and the files it includes."""
-    with open(os.path.join(ROOT, cfg), "rb") as fh:
-        c = tomllib.load(fh)
-    out = {}
-    inc = c.get("include")
-    for p in ([inc] if isinstance(inc, str) else (inc or [])):
-        out.update(corner_tables(p))
-    for k in c.get("corner", []):
-        out[k["name"]] = k
-    return out
+    return tables(cfg, "corner")
 
 
 def benches(cfg):
     """{bench: its [[bench]] table} of a configuration and the files it includes."""
-    with open(os.path.join(ROOT, cfg), "rb") as fh:
-        c = tomllib.load(fh)
-    out = {}
-    inc = c.get("include")
-    for p in ([inc] if isinstance(inc, str) else (inc or [])):
-        out.update(benches(p))
-    for b in c.get("bench", []):
-        out[b["name"]] = b
-    return out
+    return tables(cfg, "bench")
 
 
 def run_folders(spec_dir, bench, corner_names):

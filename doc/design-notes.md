@@ -464,6 +464,29 @@ core, 500 ns under the fault, `signoff run signoff/comparator_core.toml` in the 
 folder); the first try sensed vss2 without the comparator bench's 100 pF and read 62.35 ns
 under the fault, too close to 62.5 to be caught.
 
+The 2-core run, `taskset -c 0,1 bash .ci/run` on a clean clone of e2b9517 with an empty HOME
+(nproc 2): SIGNOFF PASS for comparator_core and for tulsar (spec 31 of 31), make test 6110 s,
+the whole of .ci/run 6113 s (101 minutes with the installs), against the 100 minutes asked:
+over by about a minute, inside the 120 in which a run lands. Its CPU by bench (make times):
+cal 7484 s over 60 draws (longest 149 s), staircase 2543 s (longest 860 s), comparator 517 s,
+sampler 469 s, temphold 282 s, flow 126 s, clkgen 106 s, model 96 s and its fault 95 s, the
+core's bench 58 s and its fault 65 s, rtl and its fault 4 s each, startup 1 s: 11,851 s (198
+core-minutes); the shell's own count of every process it waited for, 198 minutes of user and
+2 of system time. For deck benches make times takes ngspice's analysis time, which is elapsed
+time (ngspice gives no CPU time of its own in batch mode; two runs sharing one core each read
+about twice their CPU), so a loaded machine inflates it: this run shared the machine with a
+second 2-core CI on cores 2 and 3 (the trial below) and, in its first half hour, with scratch
+cal runs on cores 2 to 7. The same commit on 8 cores (`bash .ci/run` on a clean clone, the
+machine to itself): SIGNOFF PASS for both, make test 1566 s (26 minutes, within the 30 aimed
+at), 11,440 s of bench CPU (191 core-minutes).
+The trapezoidal rule in the cal deck (method=trap over the configuration's gear), tried after
+the scratch runs above showed every code and offset the same on two draws at each corner
+(seed 7) and 12 to 22 % less time a draw: a CI run of that change on a clean clone, on cores 2
+and 3 beside the run above, took 5388 s (89 minutes; cal 5893 s over 60 draws, longest 109 s)
+but failed the sign-off: one tt draw (sample 6) stopped at 5.68 us with "timestep too small"
+and needed the third integration setting, so first_setting_cal missed. The tool notes' trap;
+not applied, the cal deck stays on gear.
+
 ## Crossings of the specification's ranges (run once, outside CI)
 
 Slow devices and slow passives at 1.08 V and 85 C (`--corner ss_cold --at temp=85`), and fast
