@@ -180,7 +180,8 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
      - Comparator clocked only when read, the staircase saving only the vectors it measures
        (about 11 minutes a corner), the cal bench with fewer phase bits, a shorter ramp and a
        coarser step (117 to 142 s a draw, against the 90 s aimed at). Still open: CI took
-       47 minutes on 8 cores and would not finish on 2 (pending key ci_time).
+       47 minutes on 8 cores and would not finish on 2 (pending key ci_time, closed by
+       R4-1).
      - CI run's per-bench times (README).
    * - R3-9
      - d_cosim benches fail under a capitalised run folder (ngspice lowercases sim_args).
@@ -204,11 +205,11 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
        121); the model
        bench's long runs in Verilator (the reset test stays in Icarus); the planted fault
        stage2_switch_on moved to the core's own short bench (row core_powered). CI prints
-       its wall time and every bench's CPU time with their sum (make times). Run: 101 minutes
-       on 2 cores (198 core-minutes of benches), over the 100 asked by about one; the
-       trapezoidal rule in the cal deck (89 minutes) stopped one draw and was not applied;
-       still open.
-     - the 2-core CI run (README, results); pending key ci_time while it is over 100 minutes.
+       its wall time and every bench's CPU time with their sum (make times). Runs: 98.5
+       minutes on 2 cores with the machine to itself (191 core-minutes of benches), within
+       the 100 asked by 1.5; 101 minutes on a shared machine; 26 minutes on 8 cores. The
+       trapezoidal rule in the cal deck (89 minutes) stopped one draw and was not applied.
+     - the 2-core CI run of 44ca272 (README, results; design notes, "Cal bench on 2 cores").
    * - R4-2
      - trim_temperature_hold is judged on the preamplifier held in its amplify state; what the
        row promises is a property of the clocked comparator.

@@ -452,8 +452,8 @@ of each:
   fewer cycles at other codes, and the trim's history shifts the reach by 0.5 to 1 mV; the
   shorter history reads lower, the side that the row's 13.5 mV cannot pass wrongly.
 - Not cut: the bias wait and the controller's search, which the rows calibration_time and
-  offset_after_trim judge as the controller runs them; a 5 ns maximum step (stopped gear at
-  ss_cold before, see ci_time in signoff/pending).
+  offset_after_trim judge as the controller runs them; a 5 ns maximum step (in scratch runs
+  before, it saved 7 to 9 % but stopped gear at ss_cold, and first_setting_cal missed).
 The model bench's long runs (20 capacitor draws of 1023 bisections and the sine records) now run
 in Verilator, compiled in the run folder from the same model/ and rtl/ sources (about 25 to 30 s
 of CPU at tt against 120 s in Icarus); the reset test stays in Icarus. The planted fault
@@ -478,7 +478,16 @@ about twice their CPU), so a loaded machine inflates it: this run shared the mac
 second 2-core CI on cores 2 and 3 (the trial below) and, in its first half hour, with scratch
 cal runs on cores 2 to 7. The same commit on 8 cores (`bash .ci/run` on a clean clone, the
 machine to itself): SIGNOFF PASS for both, make test 1566 s (26 minutes, within the 30 aimed
-at), 11,440 s of bench CPU (191 core-minutes).
+at), 11,440 s of bench CPU (191 core-minutes). The 2-core run again, on a clean clone of
+44ca272 (the same benches; its commit changed only the docs) with the machine to itself:
+SIGNOFF PASS for both (spec 31 of 31, faults 2 of 2; every figure as in the run of e2b9517),
+make test 5906 s, the whole of .ci/run 5909 s (98.5 minutes with the installs): within the 100
+minutes asked, by 1.5 minutes only. CPU by bench: cal 7357 s over 60 draws (longest 139 s),
+staircase 2227 s (longest 767 s), sampler 544 s, comparator 443 s, temphold 315 s, flow 150 s,
+clkgen 115 s, model 97 s and its fault 100 s, the core's bench 56 s and its fault 52 s, rtl and
+its fault 4 s each, startup 1 s: 11,467 s (191 core-minutes); the shell's count 191 minutes
+user, 2 system. The margin is thin: a shared machine added 2.5 minutes to the first run, and
+the later steps' benches must find their time inside it.
 The trapezoidal rule in the cal deck (method=trap over the configuration's gear), tried after
 the scratch runs above showed every code and offset the same on two draws at each corner
 (seed 7) and 12 to 22 % less time a draw: a CI run of that change on a clean clone, on cores 2

@@ -3,7 +3,7 @@
 
 ## Rows of the specification
 
-Every figure below is from `.ci/run` on a clean clone of e2b9517 (2026-12-25, 2 cores by `taskset -c 0,1`; make test 6110 s, SIGNOFF PASS for comparator_core and for tulsar), as the sign-off wrote it (spec/values.csv of each configuration); limits from the configurations. "Worst" is the value nearest to, or farthest past, a limit over the corners and mismatch samples.
+Every figure below is from `.ci/run` on a clean clone of 44ca272 (2026-12-25, 2 cores by `taskset -c 0,1`; make test 5906 s, SIGNOFF PASS for comparator_core and for tulsar), as the sign-off wrote it (spec/values.csv of each configuration); limits from the configurations. "Worst" is the value nearest to, or farthest past, a limit over the corners and mismatch samples.
 
 | row | limit | worst | where | values | view | status |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below is from `.ci/run` on a clean clone of e2b9517 (2026-12-25, 2 
 
 ## Electrical characteristics
 
-Figures from `.ci/run` on a clean clone of e2b9517 (2026-12-25, 2 cores by `taskset -c 0,1`; make test 6110 s, SIGNOFF PASS for comparator_core and for tulsar). Min and Max are over the corners (and mismatch samples) that each figure was run at, Typ is the typical corner's (the median of its samples). Conditions: VIN through 1 kOhm, VREF 1.0 V, CLK 16 MHz (1 MS/s).
+Figures from `.ci/run` on a clean clone of 44ca272 (2026-12-25, 2 cores by `taskset -c 0,1`; make test 5906 s, SIGNOFF PASS for comparator_core and for tulsar). Min and Max are over the corners (and mismatch samples) that each figure was run at, Typ is the typical corner's (the median of its samples). Conditions: VIN through 1 kOhm, VREF 1.0 V, CLK 16 MHz (1 MS/s).
 
 | parameter | figure | conditions | Min | Typ | Max | unit | view |
 |---|---|---|---|---|---|---|---|
