@@ -515,6 +515,20 @@ equaliser was widened and the equalisation pulse lengthened (c8e8d5b); the compa
 repeated at 08:25 with the trim DAC as committed (b3ac04a) and gave the same figures. The
 crossings were not run again on the extracted core.
 
+The comparator bench again at the two supply and temperature crossings after its trial step
+changed (trials measured at the comparator, at most 0.5 mV), on eb175e0 with the comparator
+core extracted and the rest schematic (`signoff sim signoff/tulsar.toml comparator --corner
+ss_cold --at temp=85` and `--corner ff_hot --at vdd=1.08`, each with `--out build/try/...`):
+
+| crossing | errors | trials_bad | trial_min_mv | trial_max_mv | margin_mv | valid_ns | on_ns | memory_mv | drift_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 0 | 0 | 0.253 | 0.303 | 2.08 | 35.5 | 33.65 | 0.0006 | 0.0041 |
+| ff, 1.08 V, 85 C | 0 | 0 | 0.140 | 0.438 | 0.77 | 33.8 | 33.5 | 0.0252 | 0.034 |
+
+Every comparator row met at both. Not rerun in this work: the staircase, sampler and model
+benches at these crossings and any bench with the passives opposite the transistors (no
+circuit changed; they are the next step's runs on its redesigned sampling network).
+
 ## Real-number model and its benches
 
 The model (model/tulsar_analog.sv, model/tulsar_model.sv) takes every number from a parameter
