@@ -10,7 +10,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 BUILD := build
 
-.PHONY: typ corners cal temphold-clocked model-sndr rtl pytest rtltest test pending times clean core-gds core-lvs core-png
+.PHONY: typ corners cal sampler-leg temphold-clocked model-sndr rtl pytest rtltest test pending times clean core-gds core-lvs core-png
 
 # The 8-step staircase on transistors at the typical corner (controller in d_cosim).
 typ: core-gds
@@ -37,6 +37,12 @@ temphold-clocked: core-gds
 	    signoff sim $(CONFIG) temphold_clocked --corner $$c --samples 5 --out $(BUILD)/temphold-clocked/$$c; done
 	@for f in $(BUILD)/temphold-clocked/*/spec/temphold_clocked/*/command.log; do \
 	    echo "== $$(basename $$(dirname $$f))"; grep -E "^(# calibrated|hold_offset_mv)" $$f; done
+
+# The sampling network's choice on one leg (input TG, the MSB leg and its plate), outside CI, at
+# ss_cold and ff_hot: C(v) at the bus, Ron and the lag through the 1 kOhm source.
+sampler-leg:
+	rm -rf $(BUILD)/sampler-leg
+	signoff sim $(CONFIG) sampler_leg --corner ss_cold,ff_hot --out $(BUILD)/sampler-leg
 
 # The real-number model at one corner (CORNER=, default tt): its block runs at that corner, 20
 # capacitor draws, DNL, INL and SNDR with and without the tracking lag, and the parameters taken.

@@ -4,14 +4,18 @@ Blocks  : bias, comparator_core, trim_dac (comparator offset, step, .noise); sam
           cdac_array, vcm (tracking lag); cdac_array (20 capacitor draws)
 Prints  : dnl_lsb, inl_lsb, sndr_db, sndr_notrack_db; sfdr_db, thd_db, enob_bits near Nyquist
           and sndr_lf_db, sfdr_lf_db, thd_lf_db, enob_lf_bits at a low frequency; each
-          parameter the model took (and, from run.main, '# cpu_s': the CPU time of its runs)
+          parameter the model took, with the tracking lag's table as a comment line and its
+          spread tau_spread_ns (and, from run.main, '# cpu_s': the CPU time of its runs)
 ==========================================================================================
 1. Block runs at the corner the sign-off gives (python/tulsar_meas/blocks.py): the comparator's
    offset at zero trim current and its trim step (preamplifier held in its amplify state), its
    input-referred noise (.noise of the same, python/tulsar_meas/noise.py: an estimate), the
-   tracking lag tau(v) through the 1 kOhm source, and 20 runs of cdac_array with the kit's
-   capacitor mismatch on (seeds 1001 to 1020), each reading every unit, the bridge, the dummy
-   and the wire loads. Each draw makes one parameter file (model/tulsar_analog.sv reads it).
+   tracking lag tau(v) through the 1 kOhm source, measured at the DAC's plates, charge-weighted
+   (the plates' voltages weighted as the conversion weighs them, against the source; nine
+   levels 0 .. 1 V, mean of a 1 V/us ramp up and down; tau_spread_ns is the largest minus the
+   smallest of the nine), and 20 runs of cdac_array with the kit's capacitor mismatch on
+   (seeds 1001 to 1020), each reading every unit, the bridge, the dummy and the wire loads.
+   Each draw makes one parameter file (model/tulsar_analog.sv reads it, the lag as tau(v)).
 2. The model (model/tulsar_model.sv: the controller rtl/tulsar_ctrl.sv and the analog part),
    built once with Verilator 5 in the run folder (python/tulsar_meas/model.py; it writes the
    same records as Icarus, some 20 times quicker), for each draw, after its own start-up trim
@@ -34,6 +38,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 from tulsar_meas import adc  # noqa: E402
 from tulsar_meas import blocks  # noqa: E402
+from tulsar_meas import figures  # noqa: E402
 from tulsar_meas import model  # noqa: E402
 from tulsar_meas import noise  # noqa: E402
 from tulsar_meas import run  # noqa: E402
@@ -62,6 +67,7 @@ def body():
     x0, step, x63 = blocks.comparator(d)
     vn, gain, _ = noise.input_noise_v(d)
     taus = blocks.tracking(d)
+    spread = figures.tau_spread(taus)      # checked now: a bad table fails before the model runs
     temp_k = blocks.kelvin()
     sim = model.build_verilator(d)
     draws = []
@@ -124,8 +130,11 @@ def body():
     print(f"noise_uv = {vn * 1e6:.1f}")
     print(f"# preamplifier gain in the noise run: {gain:.2f}")
     print(f"jitter_ps = {model.JITTER_S * 1e12:.1f}")
+    print("# tau table at the plates (charge-weighted), ns: "
+          + ", ".join(f"{v:.3f} V {t * 1e9:.3f}" for v, t in sorted(taus.items())))
     for v, tag in ((0.0, "0"), (0.5, "05"), (1.0, "1")):
         print(f"tau{tag}_ns = {taus[v] * 1e9:.3f}")
+    print(f"tau_spread_ns = {spread * 1e9:.3f}")
 
 
 if __name__ == "__main__":

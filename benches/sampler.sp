@@ -2,15 +2,17 @@ tulsar sampler bench: sampler + cdac + vcm loaded by the comparator; conversions
 * ==========================================================================================
 * Bench : sampler (spice/sampler.spice, spice/cdac.spice, spice/vcm.spice), hand-written deck
 * DUT   : sampler + cdac + vcm as in the macro, vtop and vdum loaded by the comparator (core and
-*         trim DAC, trim code 63 with hs = 1) with its bias block, clocked by the transistor
-*         clkgen (cmp_en as the controller drives it); the bench drives the sampler's and the
-*         DAC's control inputs itself, and clkgen's sampling outputs are loaded by capacitors
+*         trim DAC, trim code 63 with hs = 1) with its bias block; the transistor clkgen, from
+*         trk and cmp_en as the controller drives them, clocks the comparator and drives the
+*         sampler's and the DAC's control inputs (top_on/top_onb, in_on/in_onb, dac_en/dac_enb)
 * Drives: 1. DC sweep of VIN 0..1 V (21 points) on a copy of the tracking path (a second
 *            sampler and one dac_sw, tracking), 10 uA pushed into its plate: Ron of the input
 *            TG plus the bus leg = (v(bpr) - v(vinr)) / 10 uA.
 *         2. One transient, 3.38 us: three conversions of 10 cycles (625 ns) after 375 ns of
-*            tracking, CLK 16 MHz, sampling edges at ts1, ts2, ts3 (parameters), each
-*            conversion starting with the MSB trial (d9 = 1, the other bits 0):
+*            tracking, CLK 16 MHz; trk falls tdtrk before ts1, ts2, ts3 (parameters), so that
+*            clkgen's top_on falls at about ts (0.5 ns after a rising CLK edge), and rises
+*            tdtrk before te1, te2, te3, the end of each conversion; each conversion starts
+*            with the MSB trial (d9 = 1, the other bits 0):
 *              1: VIN 0 -> 1.0 V; the MSB trial in cycle 0, then code 1023
 *              2: VIN 1.0 -> 0 V; the MSB trial in cycles 0 to 5, then code 0
 *              3: VIN 0 -> 1.0 V, 0.6 pC drawn from vcm 10 ns before ts3 (the DR3 case); the
@@ -20,8 +22,9 @@ tulsar sampler bench: sampler + cdac + vcm loaded by the comparator; conversions
 * Prints: ron_max_kohm ron_min_kohm ron_spread_kohm dtau_ns settle_err_lsb settle_move_lsb
 *         vtop_min_v vtop_max_v q_lost_fc vdiff_drift_lsb alpha_top code_offset_lsb
 *         dac_settle_ns i_vcm_ua dvcm_err_mv, in this order; then, for the macro's user (no
-*         row), cin_up_pf cin_dn_pf i_track_hi_ua i_track_lo_ua q_edge_hi_fc q_edge_lo_fc
-*         (definitions beside each in the control section)
+*         row), i_track_hi_ua i_track_lo_ua cin_up_pf cin_dn_pf q_edge_hi_fc q_edge_lo_fc;
+*         then the sampling edge itself (no row), msb_dip_hi_v msb_dip_lo_v vtop_edge_min_v
+*         vtop_edge_max_v (definitions beside each in the control section)
 * What it runs, in full: doc/design-notes.md, Block notes, sampler bench.
 * ==========================================================================================
 
@@ -35,6 +38,10 @@ tulsar sampler bench: sampler + cdac + vcm loaded by the comparator; conversions
 .param ts1=380n te1=1005n
 .param ts2=1380n te2=2005n
 .param ts3=2380n te3=3005n
+* trk starts to fall tdtrk before ts: clkgen's delay from trk to top_on at tt (0.25 ns between
+* their vdd/2 crossings, scratch run), so top_on crosses vdd/2 at about ts + 0.08 ns at tt, as
+* the bench's own 0.15 ns source did (ts + 0.22 ns at ss_cold, ts + 0.01 ns at ff_hot)
+.param tdtrk=0.25n
 
 * ---------------------------------------------------------------- sources
 * ---- supplies and reference
@@ -56,41 +63,23 @@ Vclk clk_s 0 PULSE(0 {vdd} 4.5n 0.2n 0.2n 31.05n 62.5n)
 Rclk clk_s clk 50
 * cmp_en as the controller drives it, one cycle ahead and 1 ns after a rising CLK edge: high
 * from the cycle before each sampling edge for ten cycles, so the sampling edge's cycle and the
-* nine after it are clocked and the tracking cycles idle (no decision on shorted inputs);
-* trk held high (the bench drives the sampling edge itself)
+* nine after it are clocked and the tracking cycles idle (no decision on shorted inputs)
 Vcen cmp_en_s 0 PWL(0 0 {ts1-62n} 0 {ts1-62n+tr} {vdd} {ts1+563n} {vdd} {ts1+563n+tr} 0
 + {ts2-62n} 0 {ts2-62n+tr} {vdd} {ts2+563n} {vdd} {ts2+563n+tr} 0
 + {ts3-62n} 0 {ts3-62n+tr} {vdd} {ts3+563n} {vdd} {ts3+563n+tr} 0)
 Rcen cmp_en_s cmp_en 200
-Rtrk trk vdda 10k
 
-* ---- controls: causal order at each sampling edge (top_on falls at ts, in_on at ts + 0.5 ns,
-*      dac_en rises at ts + 1 ns; 625 ns later dac_en falls, and 0.5 ns after it top_on and
-*      in_on rise)
-Vtop top_on_s 0 PWL(0 {vdd} {ts1} {vdd} {ts1+tr} 0 {te1+0.5n} 0 {te1+0.5n+tr} {vdd}
-+ {ts2} {vdd} {ts2+tr} 0 {te2+0.5n} 0 {te2+0.5n+tr} {vdd}
-+ {ts3} {vdd} {ts3+tr} 0)
-Vtopb top_onb_s 0 PWL(0 0 {ts1} 0 {ts1+tr} {vdd} {te1+0.5n} {vdd} {te1+0.5n+tr} 0
-+ {ts2} 0 {ts2+tr} {vdd} {te2+0.5n} {vdd} {te2+0.5n+tr} 0
-+ {ts3} 0 {ts3+tr} {vdd})
-Vinon in_on_s 0 PWL(0 {vdd} {ts1+0.5n} {vdd} {ts1+0.5n+tr} 0 {te1+0.5n} 0 {te1+0.5n+tr} {vdd}
-+ {ts2+0.5n} {vdd} {ts2+0.5n+tr} 0 {te2+0.5n} 0 {te2+0.5n+tr} {vdd}
-+ {ts3+0.5n} {vdd} {ts3+0.5n+tr} 0)
-Vinonb in_onb_s 0 PWL(0 0 {ts1+0.5n} 0 {ts1+0.5n+tr} {vdd} {te1+0.5n} {vdd} {te1+0.5n+tr} 0
-+ {ts2+0.5n} 0 {ts2+0.5n+tr} {vdd} {te2+0.5n} {vdd} {te2+0.5n+tr} 0
-+ {ts3+0.5n} 0 {ts3+0.5n+tr} {vdd})
-Vden dac_en_s 0 PWL(0 0 {ts1+1n} 0 {ts1+1n+tr} {vdd} {te1} {vdd} {te1+tr} 0
-+ {ts2+1n} 0 {ts2+1n+tr} {vdd} {te2} {vdd} {te2+tr} 0
-+ {ts3+1n} 0 {ts3+1n+tr} {vdd})
-Vdenb dac_enb_s 0 PWL(0 {vdd} {ts1+1n} {vdd} {ts1+1n+tr} 0 {te1} 0 {te1+tr} {vdd}
-+ {ts2+1n} {vdd} {ts2+1n+tr} 0 {te2} 0 {te2+tr} {vdd}
-+ {ts3+1n} {vdd} {ts3+1n+tr} 0)
-Rtop top_on_s top_on 200
-Rtopb top_onb_s top_onb 200
-Rinon in_on_s in_on 200
-Rinonb in_onb_s in_onb 200
-Rden dac_en_s dac_en 200
-Rdenb dac_enb_s dac_enb 200
+* ---- trk as the controller drives it, 0.25 ns after a rising CLK edge: high while tracking,
+*      falling tdtrk before each sampling edge ts and rising tdtrk before each conversion's end
+*      te (ts + 625 ns). clkgen makes the sampling edge from it, each step once the previous
+*      pair has fully switched (top_on falls, then in_on, then dac_en rises) and the tracking
+*      edge (dac_en falls, then top_on rises, then in_on); at tt top_on crosses vdd/2 at
+*      ts + 0.08 ns, in_on at ts + 0.74 ns, dac_enb at ts + 1.48 ns, and at the end dac_en at
+*      te + 0.07 ns, top_on at te + 0.51 ns, in_on at te + 1.05 ns (scratch run)
+Vtrk trk_s 0 PWL(0 {vdd} {ts1-tdtrk} {vdd} {ts1-tdtrk+tr} 0 {te1-tdtrk} 0 {te1-tdtrk+tr} {vdd}
++ {ts2-tdtrk} {vdd} {ts2-tdtrk+tr} 0 {te2-tdtrk} 0 {te2-tdtrk+tr} {vdd}
++ {ts3-tdtrk} {vdd} {ts3-tdtrk+tr} 0 {te3-tdtrk} 0 {te3-tdtrk+tr} {vdd})
+Rtrk trk_s trk 200
 * ---- code: the MSB trial, then the code nearest the input; bits change 1 ns after the rising
 *      CLK edge, each through its own resistor
 * d9: 1 through conversion 1 (trial, then 1023), in cycles 0 to 5 of conversion 2, and through
@@ -130,6 +119,10 @@ Rhs hs vdda 10k
 Xsmp vdda 0 vin bus vtop vdum vcm top_on top_onb in_on in_onb sampler
 Xdac vdda 0 vref bus vtop vdum d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_en dac_enb cdac
 Xvcm vrefc 0 vcm vcm
+* ---- the transistor clkgen: the sampler's and the DAC's control inputs from trk, the
+*      comparator's phases from CLK and cmp_en
+Xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb top_on top_onb
++ in_on in_onb dac_en dac_enb clkgen
 * ---- Ron test path: the same sampler and one dac_sw, held in tracking (DC sweep only)
 Rinr vsrc vinr 1k
 Xsmpr vdda 0 vinr busr vtopr vdumr vcmr hir lor hir lor sampler
@@ -144,17 +137,10 @@ Rcmr vcmr_s vcmr 1k
 Itest 0 bpr dc 10u
 Crt bpr 0 1p
 * ---- next stage: the comparator as in the macro (inp = vdum, inn = vtop), with its bias and
-*      phases from the transistor clkgen; its outputs drive the controller's input (~5 fF)
+*      phases from the transistor clkgen (above); its outputs drive the controller's input
+*      (~5 fF)
 .include spice/comparator.spice
 Xbias vdda 0 vbn vbp bias
-Xclk vdda 0 clk trk cmp_en phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb ctop_on ctop_onb
-+ cin_on cin_onb cdac_en cdac_enb clkgen
-Cc1 ctop_on 0 60f
-Cc2 ctop_onb 0 60f
-Cc3 cin_on 0 100f
-Cc4 cin_onb 0 100f
-Cc5 cdac_en 0 100f
-Cc6 cdac_enb 0 100f
 Xcmp vdda 0 0 vref vdum vtop vbn vbp phi_amp phi_ampb phi_lat phi_latb phi_eq phi_eqb
 + t6 t5 t4 t3 t2 t1 t0 hs dcmp dcmpb comparator
 Cdc1 dcmp 0 5f
@@ -166,6 +152,11 @@ Cdc2 dcmpb 0 5f
 .nodeset v(xcmp.xcore.q)=0 v(xcmp.xcore.qb)={vdd} v(vbn)=0.45 v(vbp)=0.62
 + v(xcmp.xcore.tail)=0.1 v(xcmp.ldp)=0.55 v(xcmp.ldn)=0.55
 + v(vcm)=0.58 v(vtop)=0.58 v(vdum)=0.58
+* clkgen's sampling outputs start in tracking (trk high), where the bench's own sources held
+* them before clkgen drove them (with the PMOS wells on vin and on the plates, the DC sweep's
+* operating point failed at ss_cold without these and the next line's: gmin and source stepping
+* both gave up)
+.nodeset v(top_on)={vdd} v(top_onb)=0 v(in_on)={vdd} v(in_onb)=0 v(dac_en)=0 v(dac_enb)={vdd}
 
 * ---------------------------------------------------------------- options
 * vlsb (the LSB array's top-plate node) has no DC path by design; at ss_cold the operating
@@ -173,11 +164,13 @@ Cdc2 dcmpb 0 5f
 * 62.5 ns cycle, far below the q_lost_fc it must not mask. (1e13 Ohm left the operating point
 * failing at ss_cold once the comparator and its bias were on vtop and vdum.)
 .options rshunt=1e12
+* the bus, the Ron path's bus and its plate start at 0 V, where the DC sweep starts
+.nodeset v(bus)=0 v(busr)=0 v(bpr)=0
 
 * ---------------------------------------------------------------- probes and control
 .csparam vddc={vdd}
 .csparam vref_cs={vref}
-.save v(vsrc) v(vin) v(bus) v(vtop) v(vdum) v(vcm) v(dac_en) v(clk) v(d9) v(d8)
+.save v(vsrc) v(vin) v(bus) v(vtop) v(vdum) v(vcm) v(dac_en) v(clk) v(d9) v(d8) v(trk) v(top_on)
 + v(bpr) v(vinr) v(xdac.xarr.vlsb) v(xdac.bp9) v(xdac.bp8) v(xdac.bp7) v(xdac.bp6) v(xdac.bp5) v(xdac.bp4) v(xdac.bp3) v(xdac.bp2) v(xdac.bp1) v(xdac.bp0) v(xdac.bpt) i(vrefc)
 
 .control
@@ -204,30 +197,41 @@ let lsb = 1.0/1024
 let vhalf = 0.5*vddc
 let vdiff = v(vtop) - v(vdum)
 
-* settle_err_lsb: at each sampling edge (VIN after a full-scale step, 375 ns of tracking),
-* the largest |plate - VIN source| over the 11 plates plus |vtop - vdum|, in LSB; worst of
-* the up and down steps (conversions 1 and 2). An upper bound on the sampled level's error; it
-* includes the static offset of the switches' gate tunnelling current through the 1 kOhm.
+* the sampling edges: top_on's fall through vdd/2 at edge 1 (VIN 1.0 V) and edge 2 (VIN 0); its
+* delay from trk follows the corner (ts + 0.08 ns at tt, + 0.22 ns at ss_cold, + 0.01 ns at
+* ff_hot). An edge's start, as top_on starts to fall, is read 80 ps before that crossing, as
+* the bench's own 0.15 ns control source started it before clkgen drove the sampler: at ff_hot
+* the plates and vtop - vdum move by some 0.5 LSB in the 80 ps after it, as top_on and the
+* top switches' buffers start to switch.
+meas tran m_to1 when v(top_on)=$&vhalf fall=1
+meas tran m_to2 when v(top_on)=$&vhalf fall=2
+
+* settle_err_lsb: at each sampling edge's start (VIN after a full-scale step, 375 ns of
+* tracking), the largest |plate - VIN source| over the 11 plates plus |vtop - vdum|, in LSB;
+* worst of the up and down steps (conversions 1 and 2). An upper bound on the sampled level's
+* error; it includes the static offset of the switches' gate tunnelling current through the
+* 1 kOhm.
 * settle_move_lsb tells the two apart: the largest change of any plate's error over the last
 * 50 ns before the edge (a static offset does not move; a settling error still does, by at
 * least e^(-50/tau) - 1 of itself), worst of the two edges. It also holds vcm's own recovery,
 * whose slope draws current through the array and the 1 kOhm.
 let serr = 0
 let smove = 0
-foreach tsx 380n 1380n
-  let tpx = $tsx - 50n
-  meas tran m_vs_x find v(vsrc) at=$tsx
+foreach k 1 2
+  let tsr = m_to$k - 80p
+  let tpx = tsr - 50n
+  meas tran m_vs_x find v(vsrc) at=$&tsr
   let emax = 0
   foreach nd xdac.bp9 xdac.bp8 xdac.bp7 xdac.bp6 xdac.bp5 xdac.bp4 xdac.bp3 xdac.bp2 xdac.bp1 xdac.bp0 xdac.bpt
-    meas tran m_vp_x find v($nd) at=$tsx
+    meas tran m_vp_x find v($nd) at=$&tsr
     meas tran m_vq_x find v($nd) at=$&tpx
     let ex = abs(m_vp_x - m_vs_x)
     let emax = (ex gt emax)*ex + (ex le emax)*emax
     let mx = abs(m_vp_x - m_vq_x) / lsb
     let smove = (mx gt smove)*mx + (mx le smove)*smove
   end
-  meas tran m_vt_x find v(vtop) at=$tsx
-  meas tran m_vd_x find v(vdum) at=$tsx
+  meas tran m_vt_x find v(vtop) at=$&tsr
+  meas tran m_vd_x find v(vdum) at=$&tsr
   let e = (emax + abs(m_vt_x - m_vd_x)) / lsb
   let serr = (e gt serr)*e + (e le serr)*serr
 end
@@ -345,8 +349,9 @@ echo "i_track_lo_ua = $&i_track_lo_ua"
 * i_track_hi and i_track_lo over the phase), over the step. Both phases follow a conversion that
 * ended at the code of VIN's old value, as in use: down, tracking 2 (from te1, where the plates
 * rejoin the bus; step to 0 at te1 + 0.5 ns; to 1 ns before edge 2); up, tracking 3 (from te2;
-* step to 1.0 V at te2 + 0.5 ns; to 11 ns before edge 3, ahead of the vcm disturbance, 17
-* tracking time constants after the step). They include the bus capacitor and the plates, and
+* step to 1.0 V at te2 + 0.5 ns; to 11 ns before edge 3, ahead of the vcm disturbance, over
+* 70 tracking time constants after the step). They include the plates, the switches' channels
+* and junctions, and
 * the bus's own offset from VIN's old value that the sampling edge and the plates' return left.
 meas tran m_qdn integ iin from=1005n to=1379n
 meas tran m_qup integ iin from=2005n to=2369n
@@ -355,8 +360,9 @@ let cin_up_pf = (m_qup - (m_ith + m_itl) / 2 * 364n) / 1.0 / 1p
 echo "cin_up_pf = $&cin_up_pf"
 echo "cin_dn_pf = $&cin_dn_pf"
 * q_edge_hi_fc, q_edge_lo_fc: the charge through the source from 1 ns before the sampling edge
-* to 10 ns after it (top switches open at ts, the input TG at ts + 0.5 ns, the plates leave the
-* bus at ts + 1 ns), at VIN 1.0 V (edge 1) and 0 (edge 2); positive: the source delivers it
+* to 10 ns after it (from clkgen at tt: top_on falls at ts + 0.08 ns, in_on at ts + 0.74 ns, the
+* plates leave the bus from dac_enb's fall at ts + 1.48 ns; at ss_cold the last at
+* ts + 2.19 ns), at VIN 1.0 V (edge 1) and 0 (edge 2); positive: the source delivers it
 * into the macro, negative: the macro pushes it back into the source. The settled current's
 * share over the 11 ns (i_track x 11 ns) is included, as the source carries it too.
 meas tran m_qeh integ iin from=379n to=390n
@@ -365,6 +371,49 @@ let q_edge_hi_fc = m_qeh / 1f
 let q_edge_lo_fc = m_qel / 1f
 echo "q_edge_hi_fc = $&q_edge_hi_fc"
 echo "q_edge_lo_fc = $&q_edge_lo_fc"
+
+* ---- the sampling edge itself (no row), at VIN 1.0 V (edge 1) and 0 (edge 2). The top
+*      switches' opening is top_on's fall through vdd/2 (m_to1, m_to2 above); each window runs
+*      from there to 10 ns after it, through the input TG's opening and the drivers' taking the
+*      plates.
+let tz1 = m_to1 + 10n
+let tz2 = m_to2 + 10n
+let tb1 = m_to1 - 80p
+let tb2 = m_to2 - 80p
+* msb_dip_hi_v, msb_dip_lo_v: how far the MSB plate (bp9) goes outside the band between its
+* tracked level just before the edge (at the edge's start, as settle_err_lsb reads it) and
+* its driven level after (vref: d9 = 1 in both MSB trials), in the window above:
+* max(0, lower of the two - min(bp9), max(bp9) - higher of the two), at edge 1 and edge 2
+meas tran m_bpa1 find v(xdac.bp9) at=$&tb1
+meas tran m_bpn1 min v(xdac.bp9) from=$&m_to1 to=$&tz1
+meas tran m_bpx1 max v(xdac.bp9) from=$&m_to1 to=$&tz1
+meas tran m_bpa2 find v(xdac.bp9) at=$&tb2
+meas tran m_bpn2 min v(xdac.bp9) from=$&m_to2 to=$&tz2
+meas tran m_bpx2 max v(xdac.bp9) from=$&m_to2 to=$&tz2
+let bl1 = (m_bpa1 lt vref_cs)*m_bpa1 + (m_bpa1 ge vref_cs)*vref_cs
+let bh1 = (m_bpa1 gt vref_cs)*m_bpa1 + (m_bpa1 le vref_cs)*vref_cs
+let bl2 = (m_bpa2 lt vref_cs)*m_bpa2 + (m_bpa2 ge vref_cs)*vref_cs
+let bh2 = (m_bpa2 gt vref_cs)*m_bpa2 + (m_bpa2 le vref_cs)*vref_cs
+let bd1 = bl1 - m_bpn1
+let bu1 = m_bpx1 - bh1
+let bd2 = bl2 - m_bpn2
+let bu2 = m_bpx2 - bh2
+let be1 = (bd1 gt bu1)*bd1 + (bd1 le bu1)*bu1
+let be2 = (bd2 gt bu2)*bd2 + (bd2 le bu2)*bu2
+let msb_dip_hi_v = (be1 gt 0)*be1
+let msb_dip_lo_v = (be2 gt 0)*be2
+echo "msb_dip_hi_v = $&msb_dip_hi_v"
+echo "msb_dip_lo_v = $&msb_dip_lo_v"
+* vtop_edge_min_v, vtop_edge_max_v: vtop's extremes over the same windows, worst of the two
+* edges
+meas tran m_ven1 min v(vtop) from=$&m_to1 to=$&tz1
+meas tran m_vex1 max v(vtop) from=$&m_to1 to=$&tz1
+meas tran m_ven2 min v(vtop) from=$&m_to2 to=$&tz2
+meas tran m_vex2 max v(vtop) from=$&m_to2 to=$&tz2
+let vtop_edge_min_v = (m_ven1 lt m_ven2)*m_ven1 + (m_ven1 ge m_ven2)*m_ven2
+let vtop_edge_max_v = (m_vex1 gt m_vex2)*m_vex1 + (m_vex1 le m_vex2)*m_vex2
+echo "vtop_edge_min_v = $&vtop_edge_min_v"
+echo "vtop_edge_max_v = $&vtop_edge_max_v"
 * CPU time of this run (ngspice analysis time; CI prints it a bench)
 rusage time
 .endc

@@ -7,7 +7,8 @@ tulsar design review
 ====================
 
 Four reviews are entered here: DR1 to DR9, the plan's design review (nothing simulated, hand
-estimates), and DR10, the same review's finding on the step that brings CI to two cores; R2-1
+estimates), and DR10 to DR12, the same review's findings on the steps beyond the specification
+(CI on two cores, the sampling network, the sampling edge); R2-1
 to R2-4, the second review of the plan; R3-1 to R3-10, the review of the first cut on
 transistors (netlists and benches read, and runs of the landed commit with ``signoff sim`` at
 one bench and one corner); R4-1 to R4-7, the review of the commit on which every row was
@@ -36,9 +37,9 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
      - row sampler_ron_flatness; the model bench's sndr_db (row model_sndr, with the lag
        tau(v) measured through 1 kOhm at each corner) and sndr_notrack_db beside it. Ron's
        flatness alone did not hold the SNDR row: the PMOS channels' capacitance, switched in
-       as the bus passes |Vtp|, set tau(v); the input TG's PMOS at 433 / 0.13 um and PMOS
-       capacitors on the bus in dac_sw that turn off where the legs turn on (design notes,
-       tracking lag). The stretch SNDR is not met (pending key sndr_stretch).
+       as the bus passes |Vtp|, set tau(v); a bus capacitor and PMOS compensators held it at
+       one corner (design notes, tracking lag), and the network sized for its array replaced
+       them (DR11).
    * - DR2
      - Top plate below ground opens the off top switch.
      - high
@@ -93,6 +94,33 @@ CI run it names, and nowhere else. Runs named "bench" are ``signoff sim`` runs o
      - Each cal phase's CPU measured before cutting (design notes, "Cal bench on 2 cores");
        the clocked hold is a make target outside CI (R4-2); the cuts are R4-1's.
      - the 2-core CI run (README, results; make times); ``make temphold-clocked``.
+   * - DR11
+     - Bus, tau and flatness targets fight each other, and tau was measured at the bus: the
+       legs' and the input TG's PMOS channels switched in as the bus passed |Vtp|, a 9.6 pF
+       bus capacitor and PMOS compensators held tau(v) flat at one corner only (52.24 dB at
+       ff, 1.08 V, 85 C).
+     - high
+     - One budget at the plates: tau(v) measured charge-weighted at the 11 plates (model
+       bench, nine levels, spread printed); bus capacitor and compensators removed; input TG
+       100 / 0.3 um NMOS and 200 / 0.2 um PMOS, legs kl x 2.5 / 0.3 and 6 / 0.2 um (LSB legs
+       a quarter unit), N and P channel areas about equal and the PMOS wells on their source
+       side (no body effect), charge-cancelling dummies off while tracking (design notes, the
+       sampling network sized for its array).
+     - row sndr_margin (model.sndr_db at least 58 dB at tt, ss_cold, ff_hot and the project's
+       corner ff_hot_lo), row model_sndr there too; the model bench's tau_spread_ns; row
+       sampler_ron_flatness; ``make sampler-leg`` (one leg at ss_cold and ff_hot); the
+       crossings in the design notes.
+   * - DR12
+     - Without the bus capacitor the sampling edge pulls vtop below its floor: dac_sw turned
+       the ground driver on before the leg's PMOS was off.
+     - high
+     - dac_sw's order: leg NMOS off, leg PMOS off, then the ground driver (through an
+       inverter of high threshold), then the vref driver; charge-cancelling dummies on each
+       leg's plate and on the bus bound the charge the legs and the input TG release into the
+       floating plates.
+     - rows vtop_floor and vtop_ceiling (sampler bench, edges from the transistor clkgen at
+       VIN 1.0 V and 0, every corner); the bench's msb_dip_hi_v, msb_dip_lo_v,
+       vtop_edge_min_v and vtop_edge_max_v (datasheet, section 3).
    * - R2-1
      - Trim set at one temperature, used at another.
      - high

@@ -38,6 +38,10 @@ SAMPLER_EXTRA = (      # the sampler bench's figures for VIN's driver: rename he
     ("sampler.q_edge_lo_fc", "charge through VIN's source at the sampling edge (1 ns before to 10 ns after), VIN 0; positive into the macro", "fC"),
     ("sampler.i_track_hi_ua", "input current once tracking has settled (20 ns before the sampling edge), VIN 1.0 V; positive into the macro", "uA"),
     ("sampler.i_track_lo_ua", "input current once tracking has settled (20 ns before the sampling edge), VIN 0; positive into the macro", "uA"),
+    ("sampler.msb_dip_hi_v", "MSB plate's excursion outside its tracked and driven levels at the sampling edge, VIN 1.0 V", "V"),
+    ("sampler.msb_dip_lo_v", "MSB plate's excursion outside its tracked and driven levels at the sampling edge, VIN 0", "V"),
+    ("sampler.vtop_edge_min_v", "vtop's lowest in the 10 ns after the top switches open, VIN 1.0 V and 0", "V"),
+    ("sampler.vtop_edge_max_v", "vtop's highest in the 10 ns after the top switches open, VIN 1.0 V and 0", "V"),
 )
 NYQ = "near Nyquist (497.8 kHz, 2039 cycles in 4096 conversions)"
 LF = "at 16.4 kHz (67 cycles in 4096 conversions)"
@@ -51,9 +55,10 @@ EXTRA = (
     ("model.thd_lf_db", f"THD (harmonics 2 to 5) {LF}, worst of 20 capacitor draws", "dBc"),
     ("model.enob_lf_bits", f"ENOB {LF}, worst of 20 capacitor draws", "bits"),
     ("model.noise_uv", "comparator input-referred noise, .noise estimate of the preamplifier in its amplify state", "uV rms"),
-    ("model.tau0_ns", "tracking time constant through the 1 kOhm source at VIN = 0", "ns"),
-    ("model.tau05_ns", "tracking time constant through the 1 kOhm source at VIN = 0.5 V", "ns"),
-    ("model.tau1_ns", "tracking time constant through the 1 kOhm source at VIN = 1.0 V", "ns"),
+    ("model.tau0_ns", "tracking lag at the plates (charge-weighted) through the 1 kOhm source at VIN = 0", "ns"),
+    ("model.tau05_ns", "tracking lag at the plates (charge-weighted) through the 1 kOhm source at VIN = 0.5 V", "ns"),
+    ("model.tau1_ns", "tracking lag at the plates (charge-weighted) through the 1 kOhm source at VIN = 1.0 V", "ns"),
+    ("model.tau_spread_ns", "tracking lag's spread at the plates over VIN 0 to 1.0 V (largest minus smallest of nine levels)", "ns"),
     ("model.step_mv", "comparator trim step, input-referred", "mV"),
     ("flow.setup_slack_slow_ns", "setup slack (recovery included) at the slow Liberty corner (1.08 V, 125 C), 5% derate", "ns"),
     ("flow.hold_slack_slow_ns", "hold slack at the slow Liberty corner (1.08 V, 125 C), 5% derate", "ns"),

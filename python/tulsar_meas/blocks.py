@@ -12,8 +12,11 @@ Each function simulates one block of the transistor netlist that the sign-off ha
               offset at which it balances at codes 55, 63 and 71 with the half step on; the
               step over 16 codes, and the offset at zero trim current.
   tracking    the sampler with the DAC's plates tracking and vcm, VIN through the specified
-              1 kOhm: ramps of 1 V/us up and down through 0..1 V; tau(v) = the bus's lag
-              behind the source where it crosses v, the mean of the two ramps.
+              1 kOhm: ramps of 1 V/us up and down through 0..1 V; tau(v) = the lag, behind
+              the source (before the 1 kOhm) where it crosses v, of what the converter samples:
+              the DAC's plates, charge-weighted (sum of w_k v(bp_k) / 1024, the plates' weights
+              in the conversion 512 .. 32, 16 .. 1 and 1 for the termination unit); the mean of
+              the two ramps.
 """
 import math
 import os
@@ -209,7 +212,8 @@ def comparator(d, name="cmpoffset"):
 # ---- tracking ------------------------------------------------------------------------------
 def tracking(d, name="tracking"):
     """{v: tau in s} at TAU_LEVELS: the sampler tracking through the 1 kOhm source, loaded by
-    the DAC's plates (cdac, tracking) with vcm on the top switches."""
+    the DAC's plates (cdac, tracking) with vcm on the top switches; tau measured at the plates,
+    charge-weighted (figures.tracking_taus, figures.weighted_plate_expr)."""
     vdd = float(run.env("SIGNOFF_VDD"))
     vref = float(run.env("SIGNOFF_VREF"))
     lo, hi = -0.05, 1.05
@@ -218,6 +222,7 @@ def tracking(d, name="tracking"):
     t1 = t0 + tr
     t2 = t1 + 200e-9
     t3 = t2 + tr
+    plates = " ".join(f"v(xdac.{p})" for p, _ in fg.PLATE_WEIGHTS)
     lines = run.deck_head(f"* tulsar sampler tracking lag at {run.env('SIGNOFF_CORNER')} "
                           "(deck written by python/tulsar_meas/blocks.py)", ("spice/cdac.spice",))
     lines += [
@@ -235,26 +240,24 @@ def tracking(d, name="tracking"):
         "xsmp vdda 0 vin bus vtop vdum vcm top_on top_onb in_on in_onb sampler",
         "xdac vdda 0 vref bus vtop vdum d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_en dac_enb cdac",
         "xvcm vref 0 vcm vcm",
+        "* ---- probes: the source before the 1 kOhm and the 11 plate nets of the DAC; vw is",
+        "*      their charge-weighted sum, what the conversion samples",
         "* ---- control",
         ".control",
-        "save v(vin_s) v(bus)",
+        f"save v(vin_s) {plates}",
         f"tran 0.5n {t3 + 20e-9:.4e} 0 1n",
+        f"let vw = {fg.weighted_plate_expr('xdac.')}",
     ]
     names = []
     for k, v in enumerate(TAU_LEVELS):
-        lines += [f"meas tran su{k} when v(vin_s)={v} rise=1", f"meas tran bu{k} when v(bus)={v} rise=1",
-                  f"meas tran sd{k} when v(vin_s)={v} fall=1", f"meas tran bd{k} when v(bus)={v} fall=1"]
-        names += [f"su{k}", f"bu{k}", f"sd{k}", f"bd{k}"]
+        lines += [f"meas tran su{k} when v(vin_s)={v} rise=1", f"meas tran pu{k} when vw={v} rise=1",
+                  f"meas tran sd{k} when v(vin_s)={v} fall=1", f"meas tran pd{k} when vw={v} fall=1"]
+        names += [f"su{k}", f"pu{k}", f"sd{k}", f"pd{k}"]
     lines += ["rusage time", ".endc", ".end"]
     text = run.ngspice(d, "\n".join(lines) + "\n", name, attempts=run.ATTEMPTS[:1])
     m = fg.parse_meas(text, names)
-    taus = {}
-    for k, v in enumerate(TAU_LEVELS):
-        up, down = m[f"bu{k}"] - m[f"su{k}"], m[f"bd{k}"] - m[f"sd{k}"]
-        if not (0 < up < 200e-9 and 0 < down < 200e-9):
-            raise run.BenchError(f"tracking lag at {v} V: {up:.3e} s up, {down:.3e} s down")
-        taus[v] = 0.5 * (up + down)
-    return taus
+    return fg.tracking_taus(TAU_LEVELS, {v: (m[f"su{k}"], m[f"pu{k}"], m[f"sd{k}"], m[f"pd{k}"])
+                                         for k, v in enumerate(TAU_LEVELS)})
 
 
 def kelvin():

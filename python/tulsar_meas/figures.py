@@ -226,3 +226,91 @@ def trim_step(off_lo, off_hi, n_codes):
     if hi <= lo:
         raise MeasurementError(f"offset at the higher code ({hi:+.6f} V) not above the lower ({lo:+.6f} V)")
     return (hi - lo) / n
+
+
+# ---- tracking lag at the DAC's plates ------------------------------------------------------
+# Each plate's weight in the conversion, in unit charges of the MSB array: bp9..bp5 carry 16 8 4
+# 2 1 units of the MSB array, bp4..bp0 and the termination unit bpt 16 8 4 2 1 and 1 units of
+# the LSB array, which weighs 1/32 of the MSB array through the bridge. They sum to 1024.
+PLATE_WEIGHTS = (("bp9", 512), ("bp8", 256), ("bp7", 128), ("bp6", 64), ("bp5", 32),
+                 ("bp4", 16), ("bp3", 8), ("bp2", 4), ("bp1", 2), ("bp0", 1), ("bpt", 1))
+PLATE_TOTAL = 1024
+LAG_MAX_S = 200e-9          # a lag outside 0 .. 200 ns is no tracking lag: the run is refused
+
+
+def weighted_plate_v(volts):
+    """Charge-weighted plate voltage sum_k w_k v_k / 1024 from {plate: volts}, with the plates'
+    weights in the conversion (PLATE_WEIGHTS). Every plate must be there, with a number, and no
+    other net."""
+    if not isinstance(volts, dict):
+        raise MeasurementError(f"plate voltages must be a table by plate: {volts!r}")
+    names = [p for p, _ in PLATE_WEIGHTS]
+    missing = [p for p in names if p not in volts]
+    extra = [p for p in volts if p not in names]
+    if missing or extra:
+        raise MeasurementError(f"plate voltages: missing {missing}, unknown {extra}")
+    return sum(w * _finite(volts[p], f"v({p})") for p, w in PLATE_WEIGHTS) / PLATE_TOTAL
+
+
+def weighted_plate_expr(prefix):
+    """The same sum as an ngspice expression over the plate nets under instance path prefix
+    (e.g. 'xdac.'): '(512*v(xdac.bp9)+...+1*v(xdac.bpt))/1024'."""
+    return "(" + "+".join(f"{w}*v({prefix}{p})" for p, w in PLATE_WEIGHTS) + f")/{PLATE_TOTAL}"
+
+
+def tracking_taus(levels, crossings, lag_max=LAG_MAX_S):
+    """Tracking lag tau(v) at each level: {v: tau in s}.
+
+    crossings: {v: (source_up, plate_up, source_down, plate_down)}, the times (s) at which the
+    source and the charge-weighted plate voltage cross v on the up ramp and on the down ramp
+    (the up ramp first). tau(v) is the mean of the up lag (plate_up - source_up) and the down lag
+    (plate_down - source_down). Refused: a level missing or extra, a time that is not a number,
+    a source that does not cross the levels in the ramps' order (up ramp rising through them,
+    then down ramp falling), and a lag outside 0 .. lag_max on either ramp (swapped source and
+    plate, or swapped ramps, give one).
+    """
+    if not levels:
+        raise MeasurementError("no levels")
+    lv = [_finite(v, "level") for v in levels]
+    if any(b <= a for a, b in zip(lv, lv[1:])):
+        raise MeasurementError(f"levels must rise: {list(levels)}")
+    if not isinstance(crossings, dict):
+        raise MeasurementError(f"crossings must be a table by level: {crossings!r}")
+    missing = [v for v in levels if v not in crossings]
+    extra = [v for v in crossings if v not in levels]
+    if missing or extra:
+        raise MeasurementError(f"crossings: levels missing {missing}, unknown {extra}")
+    t = {}
+    for v in levels:
+        c = crossings[v]
+        if isinstance(c, (str, bytes)) or not hasattr(c, "__len__") or len(c) != 4:
+            raise MeasurementError(f"crossings at {v} V: need (source up, plate up, source down, "
+                                   f"plate down), got {c!r}")
+        t[v] = [_finite(x, f"crossing at {v} V") for x in c]
+    for a, b in zip(levels, levels[1:]):
+        if not t[a][0] < t[b][0]:
+            raise MeasurementError(f"source up ramp crosses {b} V before {a} V")
+        if not t[a][2] > t[b][2]:
+            raise MeasurementError(f"source down ramp crosses {a} V before {b} V")
+    taus = {}
+    for v in levels:
+        su, pu, sd, pd = t[v]
+        if not su < sd:
+            raise MeasurementError(f"at {v} V the source's down crossing comes before its up crossing")
+        up, down = pu - su, pd - sd
+        if not (0 < up < lag_max and 0 < down < lag_max):
+            raise MeasurementError(f"tracking lag at {v} V: {up:.3e} s up, {down:.3e} s down, "
+                                   f"outside 0 .. {lag_max:.0e} s")
+        taus[v] = 0.5 * (up + down)
+    return taus
+
+
+def tau_spread(taus):
+    """Largest minus smallest tau of a table {v: tau} of two levels at least; every tau a
+    positive number."""
+    if not isinstance(taus, dict) or len(taus) < 2:
+        raise MeasurementError(f"tau table needs two levels at least: {taus!r}")
+    vals = [_finite(t, f"tau at {v} V") for v, t in taus.items()]
+    if any(t <= 0 for t in vals):
+        raise MeasurementError(f"tau must be positive: {taus!r}")
+    return max(vals) - min(vals)

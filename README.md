@@ -21,8 +21,8 @@ is doc/datasheet.md (pins, electrical characteristics over the corners, timing, 
 ## Block diagram
 
 ```
-VIN -[1k, bench]-> sampler TG -> bus --+-> bottom plates: bus | VREF | VSSA (dac_sw, one a group,
-                                       |   with PMOS capacitors on the bus against the legs' C(v))
+VIN -[1k, bench]-> sampler TG -> bus --+-> bottom plates: bus | VREF | VSSA (dac_sw, one a group:
+                                       |   the leg breaks before a driver makes; no bus capacitor)
 VREF --------------------------------->+
              MSB array 16 8 4 2 1 Cu == bridge Cb == LSB array 16 8 4 2 1 +1 Cu   (cdac_array)
                         | vtop                                vdum (dummy cap)
@@ -87,6 +87,13 @@ Every figure below is from `.ci/run` on a clean clone of 44ca272 (2026-12-25, 2 
 | first_setting_cal | at most 1 setting | 1 setting | tt sample 1 | 60 | extracted core, the rest schematic | met |
 <!-- end of results table -->
 
+The corners are the specification's three (tt, ss_cold, ff_hot) and the project's own
+ff_hot_lo (fast devices and passives, 1.08 V, 85 C: the specification's fast-and-hot crossing at
+the low supply, where the tracking lag was worst); the sign-off judges every row that names no
+corners at each of the four, so the staircase, the comparator, the start-up and the model run
+at ff_hot_lo too, while the sampler's and clkgen's rows name the three. Row sndr_margin holds the model's
+SNDR 2 dB above the specification's row at all four.
+
 The view column says which netlist each figure came from: the benches that hold the comparator
 simulate its extracted layout (capacitance) with every other block on its schematic, whatever
 the sign-off's own table calls them; the model's rows (model_dnl, model_inl, model_sndr) come
@@ -124,8 +131,10 @@ Also `make corners` (the staircase at every corner), `make cal SEED=7` (start-up
 with mismatch; `signoff sim` draws at least two samples, so it runs the two draws 70001 and
 70002 that seed 7 gives, and prints the offset before and after the trim for each),
 `make model-sndr CORNER=tt` (the real-number model at one corner, in Verilator: DNL, INL,
-SNDR with and without the tracking lag, SFDR, THD and ENOB, and every parameter it took from
-that corner's block runs), `make core-lvs` (DRC, LVS and extraction of the comparator core,
+SNDR with and without the tracking lag, SFDR, THD and ENOB, the tracking lag's table at the
+plates and its spread, and every parameter it took from that corner's block runs),
+`make sampler-leg` (outside CI: the input TG and the MSB plate's leg with its plate through
+1 kOhm at ss_cold and ff_hot: Ron, the bus's capacitance and the lag over VIN), `make core-lvs` (DRC, LVS and extraction of the comparator core,
 from its Magic script), `make temphold-clocked` (outside CI: the trim code found by the
 controller at one end of -40 to 85 C on the clocked comparator, its offset measured at the
 other, 5 draws at each corner run side by side, about 4 to 5 minutes of one core a draw)
@@ -152,7 +161,7 @@ bench (`make times`) with their sum.
 | rtl/ | the controller: sequencer and one SAR register for conversion and trim search |
 | model/ | the real-number model: tulsar_analog.sv (sampler, split DAC, trimmed comparator as equations) and tulsar_model.sv (the macro's pins, the controller inside) |
 | flow/ | the controller's configuration and constraints for OpenROAD-flow-scripts |
-| benches/ | ngspice decks (comparator, core, startup, sampler, clkgen), command benches (staircase, cal, temphold, temphold_clocked, model, rtl, flow), the cal benches' sequencer, and the model's test bench (Verilator in the model bench, Icarus for the reset test) and the logic's (Icarus) |
+| benches/ | ngspice decks (comparator, core, startup, sampler, sampler_leg, clkgen), command benches (staircase, cal, temphold, temphold_clocked, model, rtl, flow), the cal benches' sequencer, and the model's test bench (Verilator in the model bench, Icarus for the reset test) and the logic's (Icarus) |
 | python/ | the benches' measurements (code error, exact codes, offsets, trim reach, comparator noise, DNL, INL, SNDR, SFDR, THD, ENOB), the model's block runs and parameter file, their ngspice runner, CI's CPU-time report, and their tests |
 | tests/ | test inputs (cases), the controller's, the offset search's and the model's tests in Icarus (rtl), planted faults (faults) |
 | signoff/ | the configurations (tulsar, comparator_core), the locked limits and the pending list |

@@ -14,9 +14,10 @@ power-management chip on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd).
 - 10 bits, 1 MS/s from a 16 MHz clock (16 cycles a conversion: sampling edge, 10 trials, 6
   cycles of tracking), conversions back to back once calibrated.
 - Input 0 to VREF (1.0 V), unipolar, driven through a 1 kOhm source; bottom-plate sampling by
-  CMOS transmission gates, with PMOS capacitors on the bus that turn off where the switches'
-  PMOS channels turn on, so that the tracking time constant stays nearly flat over the input
-  range (the tracking lag's distortion is inside the SNDR figure).
+  CMOS transmission gates sized with the array they serve (about 4 pF seen from the input), N
+  and P channels about equal and the PMOS wells on their source side, so that the tracking lag
+  at the plates (about 4 to 5 ns) varies by about half a nanosecond over the input range (the
+  lag's distortion is inside the SNDR figure, section 3).
 - Split cap_cmim DAC (5 + 5 bits, a bridge sized with the LSB side's parasitic, a dummy array on
   the comparator's reference input).
 - Switched-opamp comparator: static NMOS-pair first stage, class-A second stage switched off
@@ -206,7 +207,8 @@ picture's title names its run and view); the core's layout by layout/plot_layout
 | `make typ` | the 8-step staircase through the whole macro on transistors at tt (controller in d_cosim) |
 | `make corners` | the same at every corner |
 | `make cal SEED=7` | start-up calibration with mismatch at tt: the offset before and after the trim, two draws |
-| `make model-sndr CORNER=tt` | the real-number model at one corner: DNL, INL, SNDR with and without the tracking lag, and the parameters it took from that corner's block runs |
+| `make model-sndr CORNER=tt` | the real-number model at one corner: DNL, INL, SNDR with and without the tracking lag, the lag's table at the plates and its spread, and the parameters it took from that corner's block runs |
+| `make sampler-leg` | outside CI: the input TG and the MSB plate's leg with its plate through 1 kOhm at ss_cold and ff_hot (Ron, the capacitance seen from the input, the lag over VIN) |
 | `make core-lvs` | DRC, LVS and extraction of the comparator core |
 | `make test` | everything CI runs: builds from source, the project's tests, `signoff run` on every configuration |
 
@@ -221,10 +223,11 @@ given; a source that holds VIN between changes should also change it at the samp
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. What is not met or not
 built stands in signoff/pending with its best figure, its reason and its attempts; CI prints it.
 At this release it holds no row of the specification, only figures of the plan and stretch
-rows: the stretch SNDR (the tracking lag still costs a few dB near fs/2: section 3 gives the
-SNDR with and without it), the CI time, the DR3 case of vcm moving at the sampling edge, the
-code offset that the bus switches' gate leakage leaves through the 1 kOhm source at the fast,
-hot corner, and two notes on the trim (its units' inversion level, and its hold over
-temperature judged on a static bench).
+rows: the stretch SNDR (the tracking lag still costs about 1 dB near fs/2 at ss_cold and at
+ff_hot_lo: section 3 gives the SNDR with and without it), the plan's aim for the lag's spread,
+the DR3 case of vcm moving at the sampling edge, the code offset that the bus switches' gate
+leakage and the off drivers' leakage leave through the 1 kOhm source at the fast, hot corner,
+and two notes on the trim (its units' inversion level, and its hold over temperature judged on
+a static bench).
 The figures above are from simulation only: no silicon has been measured. Only the comparator
 core is drawn; every other block is judged on its schematic with estimated wire loads.

@@ -204,6 +204,109 @@ the flattened netlist did not have. Fix: the plates are saved by their hierarchi
 too slow for CI. Fix: 0.1 ns output points and a 0.5 ns maximum step; the sources' and bridges'
 edges still set their own breakpoints.
 
+## The sampling network sized for its array
+
+The design notes' tracking-lag entry (Real-number model, below) left the SNDR row met by
+0.09 dB at ss_cold and missed at fast and hot at the low supply (52.24 dB at ff, 1.08 V, 85 C):
+the bus carried 15 to 21 pF for a 2.4 pF array, mostly a 9.6 pF bus capacitor and PMOS channels
+(the input TG's 433 um and the legs' k x 25 um at 0.3 um) that switched in as the bus passed
+|Vtp|, held flat by five PMOS compensators whose turn-off points could not follow |Vtp| over the
+corners. Design review DR11 and DR12 give the plan for this work.
+
+**One budget at the plates.** tau(v) is now measured where the sample is taken: the model
+bench's tracking run forms the charge-weighted plate voltage (each of the 11 plates by its
+weight in the conversion, 512 down to 1) and takes its lag behind the source at nine levels, up
+and down ramps averaged; it prints the table and its spread (tau_spread_ns). The lag that
+distorts is dtau = dRon_TG C_bus + dRon_leg C_k + 1 kOhm dC.
+
+**The choice on one leg.** `make sampler-leg` (benches/sampler_leg.sp, outside CI) holds the
+input TG and the MSB plate's leg (k = kl = 16) with its 16 units through the specified 1 kOhm:
+Ron of TG plus leg (DC, 10 uA), the capacitance that the source sees (.ac at 1 MHz at nine
+levels) and the plate's lag on 1 V/us ramps. The network as committed, and the earlier one
+(its 9.6 pF bus capacitor sized for all 11 plates, so its one-leg lag is not the array's):
+
+| one leg | ss_cold: Ron spread, C min / max (pF), lag min / max, spread (ns) | ff_hot: the same |
+|---|---|---|
+| as committed (`make sampler-leg` on this work's netlists) | 0.203 kOhm; 2.60 / 2.81; 2.72 / 3.15, 0.44 | 0.015 kOhm; 2.53 / 2.84; 2.62 / 2.93, 0.32 |
+| earlier network (a scratch copy of the landed netlists, same deck) | 0.223 kOhm; 15.24 / 16.04; 15.79 / 16.85, 1.06 | 0.038 kOhm; 13.84 / 14.31; 13.87 / 14.59, 0.72 |
+
+**A network of four kinds of channel, sized together (scratch runs).** A scratch deck of the
+tracking path alone (the sampler's input TG and the 11 legs with the array and vcm, ramps
+through 1 kOhm, the weighted plate lag as above, and Ron of TG plus MSB leg at 10 uA), then the
+model's sine record on that table (tt capacitor draws 1016, 1001, 1010; worst of the three),
+at tt, ss_cold, ff_hot and ff 1.08 V 85 C; not committed. What it showed:
+
+| network | Ron spread ss_cold (kOhm) | tau spread (ns), tt / ss_cold / ff_hot / ff 1.08 V | model SNDR (dB), same |
+|---|---|---|---|
+| as committed before (bus capacitor, compensators) | 0.223 | 1.15 / 1.64 / 1.65 / 2.72 | 57.0 at tt |
+| the same without bus capacitor and compensators | 0.223 | 3.30 / 3.12 / 3.50 / 3.32 | - |
+| matched N and P channel areas (TG 180 / 0.3 and 270 / 0.2 um, legs k x 5 / 0.3 and 7.5 / 0.2 um, LSB legs a quarter unit), wells on vdda | 0.235 | 0.76 / 0.68 / 0.75 / 0.79 | 57.9 / 58.6 / 57.2 / 57.7 |
+| NMOS-heavy TG (240 / 180 um) | 0.239 | 0.90 / 0.81 / 0.58 / 0.93 | 58.4 / 58.7 / 58.2 / 57.9 |
+| TG 100 / 0.3 and 200 / 0.2 um, legs k x 2.5 / 0.3 and 6 / 0.2 um, PMOS wells on their source side (TG's on vin, legs' on the bus; on the plates since, the same lag) | 0.203 | 0.49 / 0.50 / 0.45 / 0.51 | 58.9 / 58.7 / 59.2 / 59.0 |
+| the same with the charge-cancelling dummies of the next paragraph but one (committed; the scratch deck's top switches 4/8 um) | 0.203 | 0.53 / 0.56 / 0.43 / 0.56 | 59.31 / 58.95 / 59.58 / 59.15 |
+
+The step in the second line is the channel the PMOS devices bring in as the bus passes |Vtp|
+(3 pF of it). With equal N and P channel areas the NMOS's channel leaves about where the PMOS's
+arrives, but at ff_hot both conduct over most of the range (a bump in C) and at ss_cold neither
+does at mid-scale (a dip in C under a peak in Ron, which partly cancel). What closed the gap:
+the PMOS wells on their source side (the TG's on vin, the legs' on their plates) remove the body effect, so the PMOS turns on at a lower
+|Vtp|: at ss_cold the mid-scale gap closes (Ron spread 0.203 kOhm with a third less gate), and
+at every corner the PMOS's step moves below mid-scale, where the sine's slope, and so the lag's
+cost, is smaller. The NMOS area stays at 54 um2 (61 before), since its gate tunnels into the bus
+at ff_hot. The NMOS-heavy sizes did better on SNDR but would have doubled that area. Longer
+NMOS (L 0.4 to 0.5 um) and wider devices read worse; shorter L (0.18 to 0.25 um) within
+0.1 dB (records below, stretch row).
+
+A well on a signal node is a junction that can be forward-biased when the bus floats in the
+conversion. The legs' wells were first on the bus, one well for all: a plate driven to vref then
+forward-biases its leg's plate-side p+ into the floating bus, and the input TG's bus-side p+
+into its well on vin carries that current on to VIN's source for the whole conversion. The
+legs' wells are on their plates now: a plate at vref reverse-biases the bus-side p+, and a
+plate below the floating bus by over a diode drop only clamps the bus (charge from the isolated
+bus into that plate's driver). The TG's bus-side p+ clamps the bus to vin only if VIN falls by
+over a diode drop during a conversion. Neither touches the sampled charge, which the top plates
+hold. The scratch deck read the same lag with the legs' wells on the bus and on the plates
+(within 0.01 ns at every level; SNDR within 0.1 dB). The wells' junctions to the substrate are
+estimated loads (cparasitic) in the netlists, since the kit has no n-well diode model.
+
+**The sampling edge in order (DR12).** dac_sw's order is now: leg NMOS off, leg PMOS off, then
+the ground driver (through an inverter of high threshold, so it waits for the PMOS's gate to be
+near vdda, not at half the swing), then the vref driver; at the tracking edge the ground driver
+lets go at once and the vref driver with the leg's NMOS. Without the 13 pF on the bus the plates
+then float between the input TG's opening and their drivers: the input TG's and the legs'
+released channel charge lifted the bus and plates (the sampler bench's first edge at tt,
+VIN 1.0 V: MSB plate to 1.48 V, bus to 1.50 V, vtop to 1.05 V, against vtop_ceiling's 1.06).
+Tried on that edge (scratch decks, tt / ff_hot / ss_cold): half-size top switches alone, no
+change (vtop 1.05 / 1.05 / 1.03 V); a 1 pF bus capacitor, vtop 0.88 V and the MSB plate 1.29 to
+1.31 V, but 0.3 dB of SNDR at ss_cold; charge-cancelling dummies (half the devices, driven by
+the other device's gate, off while tracking) on each leg's plate: vtop 0.77 to 0.78 V, MSB
+plate 1.17 to 1.21 V; and on the bus for the input TG as well (committed): vtop 0.69 to 0.71 V,
+MSB plate 1.08 to 1.11 V, bus 1.09 to 1.14 V. What remains at the edge is the drivers' own
+transient: the vref plate dips while the others fall (to 0.83 to 0.86 V for 1 ns).
+
+**Top switches: smaller read better on one bench and failed the staircase (tried, reverted).**
+Without a bus capacitor, vtop's array reaches plates held only through the legs, the TG and
+1 kOhm, while vdum's dummy goes straight to vssa, so the top switches' released charge splits
+differently on the two: the sampler bench's code offset at VIN 1.0 V read -0.38, -0.21 and
+-0.14 LSB at tt with 8/16, 4/8 and 2/4 um top switches (-0.46 and -0.32 LSB at ff_hot with 4/8
+and 2/4 um). With 2/4 um, though, the staircase at ff_hot read level 31.70 LSB as code 32
+(staircase_exact missed) in three runs, while the same network with 8/16 um read every level
+exactly, and so did the earlier network (scratch copies, `signoff sim ... staircase --corner
+ff_hot`). The cause was not isolated: a sampler-bench case at 31.7 LSB with code 31 (a scratch
+deck) read +0.07 LSB on the 2/4 um network against +0.08 on the earlier one, so the sampled
+charge is not it, and the trim code that the start-up search found was not recorded. The top
+switches stay at 8/16 um, where the sampler bench reads -0.76 LSB at ff_hot at VIN 1.0 V (-0.24
+at VIN 0; -0.36 and -0.15 at tt and ss_cold), yet the staircase at ff_hot reads 1020.4 LSB as
+1020 (a shift under 0.4 LSB there). That bench's figure is vtop - vdum at a decision instant with
+the trim held at code 63, not the converter's reading; why the two differ by this much was not
+isolated (pending key sampler_leak_offset). The VIN-dependent part at ff_hot is the input
+current (gate tunnelling and the off drivers' leakage) through 1 kOhm.
+
+**The sampler bench's DC sweep at ss_cold.** With the PMOS wells on the bus and on vin the
+sweep's first point failed (gmin and source stepping gave up, "trouble with node vdda"), while
+the transient's operating point converged. Fix: nodesets of 0 V on both buses and the Ron
+path's plate, where the sweep starts.
+
 ## Comparator
 
 **The comparator bench held its inputs through 200 Ohm.** Ideal sources behind 200 Ohm erase
@@ -528,6 +631,34 @@ ss_cold --at temp=85` and `--corner ff_hot --at vdd=1.08`, each with `--out buil
 Every comparator row met at both. Not rerun in this work: the staircase, sampler and model
 benches at these crossings and any bench with the passives opposite the transistors (no
 circuit changed; they are the next step's runs on its redesigned sampling network).
+
+The crossings again on the sampling network sized for its array, on this work's netlists as
+committed (comparator core extracted, the rest schematic; the passives' corner opposite the
+transistors' in an uncommitted copy of the limits with two corners of its own, ss_bcs_cold: ss,
+1.08 V, -40 C, bcs passives, and ff_wcs_hot: ff, 1.32 V, 85 C, wcs passives; commands
+`signoff sim signoff/tulsar.toml BENCH --corner ss_cold --at temp=85`, `--corner ff_hot_lo`
+(the same as `--corner ff_hot --at vdd=1.08`), and `signoff sim COPY BENCH --corner
+ss_bcs_cold,ff_wcs_hot`):
+
+| crossing | model: sndr_db, sndr_notrack_db, tau_spread_ns, dnl_lsb | sampler: ron_spread_kohm, vtop_min_v, vtop_max_v, q_lost_fc, code_offset_lsb, dvcm_err_mv |
+|---|---|---|
+| ss, 1.08 V, 85 C | 58.96, 59.94, 0.562, 0.425 | 0.115, 0.162, 1.017, 0.114, -0.19, 1.62 |
+| ff, 1.08 V, 85 C (ff_hot_lo) | 58.95, 59.85, 0.562, 0.424 | 0.037, 0.167, 1.013, 0.089, -0.43, 1.22 |
+| ss, bcs passives, 1.08 V, -40 C | 59.07, 60.23, 0.526, 0.423 | 0.203, 0.164, 1.010, 0.104, -0.15, 1.62 |
+| ff, wcs passives, 1.32 V, 85 C | 59.49, 60.00, 0.427, 0.425 | 0.015, 0.161, 1.025, 0.099, -0.67, 1.34 |
+
+Staircase (`staircase`, the same commands): ff, 1.08 V, 85 C, every level exact (code_error_max
+0, exact_misses 0); ss, 1.08 V, 85 C, every level exact on the network with 2/4 um top
+switches (the run on the committed 8/16 um is below, in the closing runs). Comparator: the bench
+holds none of the blocks this work changed; at ss 1.08 V 85 C and ff 1.08 V 85 C it read errors
+0, trials_bad 0, valid_ns 35.5 / 33.8, on_ns 33.65 / 33.5, memory_mv 0.0006 / 0.025, the same
+as on eb175e0 above. Every row met at each crossing; sndr_margin (58 dB) met at each, the
+stretch row's 59 dB missed by 0.04 and 0.05 dB at ss 1.08 V 85 C and ff 1.08 V 85 C. The
+sampler bench now runs at ss with bcs passives at -40 C, where the earlier network's bench
+stopped at its operating point (the DC sweep's nodesets, above). The earlier network at the
+same conditions (held-out runs of the landed design): model_sndr 52.24, 56.53, 56.11 and
+56.10 dB at ff 1.08 V 85 C, ss 1.08 V 85 C, ss bcs -40 C and ff wcs 1.32 V 85 C; code offset
+0.61 LSB at ff 1.08 V 85 C.
 
 ## Real-number model and its benches
 
@@ -884,10 +1015,22 @@ the leaf cells). What it runs:
    dac_sw, tracking, the plate node reachable from the bench), 10 uA pushed into the plate: Ron
    of the input TG plus the bus leg = (v(bpr) - v(vinr)) / 10 uA.
 2. One transient, 3.38 us: three conversions of 10 cycles (625 ns) after 375 ns of tracking, as
-   in the converter. CLK 16 MHz; each sampling edge 0.5 ns after a rising CLK edge, the gates in
-   the causal order: top_on falls at ts, in_on at ts + 0.5 ns, dac_en rises at ts + 1 ns;
-   625 ns later dac_en falls and 0.5 ns after that top_on and in_on rise. Each conversion starts
-   with the MSB trial (d9 = 1, the other bits 0), and some hold it:
+   in the converter. CLK 16 MHz. The sampling and tracking edges come from the transistor
+   clkgen, whose outputs drive the sampler's and the DAC's control inputs (top_on/top_onb,
+   in_on/in_onb, dac_en/dac_enb): the bench drives clkgen's trk as the controller does (through
+   200 Ohm, 0.15 ns edges, vdda levels), high while tracking; it starts to fall 0.25 ns after
+   a rising CLK edge, 0.25 ns (clkgen's delay from trk to top_on at tt) before each sampling
+   instant ts, so that top_on falls at about ts, 0.5 ns after the CLK edge, and rises 0.25 ns
+   before each conversion's end te = ts + 625 ns (conversion 3's included, where the bench's
+   own sources held the conversion to the run's end). clkgen orders the steps itself, each once
+   the previous pair has fully switched: at tt top_on falls at ts + 0.08 ns, in_on at
+   ts + 0.74 ns, dac_enb at ts + 1.48 ns; at the end dac_en falls at te + 0.07 ns, top_on rises
+   at te + 0.51 ns and in_on at te + 1.05 ns (dac_enb at ts + 2.19 ns at ss_cold, ts + 1.13 ns
+   at ff_hot). The bench reads each edge off top_on's fall through vdd/2, since clkgen's delay
+   from trk follows the corner; the plates' settling error (settle_err_lsb) is read 80 ps
+   before that crossing, as top_on starts to fall, where the bench's own 0.15 ns source used
+   to start it (at ff_hot the plates and vtop - vdum move by some 0.5 LSB in those 80 ps).
+   Each conversion starts with the MSB trial (d9 = 1, the other bits 0), and some hold it:
    - conversion 1: VIN 0 -> 1.0 V at 5 ns (full-scale step), sampled at ts1 = 380 ns; the MSB
      trial in cycle 0, then code 1023 (the one nearest the input), as at the end of a
      conversion
@@ -907,8 +1050,13 @@ the leaf cells). What it runs:
    bias block, clocked by the transistor clkgen (cmp_en as the controller drives it): stage 2
    amplifies while CLK is high, the latch regenerates while it is low (stages 1 and 2
    equalised through phi_eq early in each amplify phase), in the ten cycles of each
-   conversion. clkgen's sampling outputs are loaded by capacitors; the bench drives the
-   sampler's and the DAC's control inputs itself.
+   conversion.
+
+   At the sampling edge itself the bench prints, with no row: msb_dip_hi_v and msb_dip_lo_v,
+   how far the MSB plate (bp9) goes outside the band between its tracked level just before
+   the edge and vref (its driven level, d9 = 1) in the 10 ns after the top switches' opening,
+   at VIN 1.0 V (conversion 1) and 0 (conversion 2); and vtop_edge_min_v, vtop_edge_max_v,
+   vtop's extremes over the same windows, worst of the two edges.
 
 Every bench source drives through a resistor; edges 0.15 ns. VIN through the specified 1 kOhm.
 The figures and their definitions stay in the deck.
