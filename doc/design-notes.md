@@ -660,6 +660,21 @@ same conditions (held-out runs of the landed design): model_sndr 52.24, 56.53, 5
 56.10 dB at ff 1.08 V 85 C, ss 1.08 V 85 C, ss bcs -40 C and ff wcs 1.32 V 85 C; code offset
 0.61 LSB at ff 1.08 V 85 C.
 
+Further conditions inside the specified ranges, model bench only (`signoff sim
+signoff/tulsar.toml model --corner ff_hot --at temp=-40`, `--corner ss_cold --at vdd=1.32`,
+`--corner tt --at vdd=1.08,1.32`): sndr_db 59.47 (ff, 1.32 V, -40 C), 59.34 (ss, 1.32 V,
+-40 C), 59.02 (tt, 1.08 V) and 59.46 dB (tt, 1.32 V); tau_spread_ns 0.51 to 0.54.
+
+The CI run of d1ce303 (`.ci/run` on a clean clone, 8 cores, empty HOME): SIGNOFF PASS for
+comparator_core and tulsar, 73 min of wall time and 521 core-minutes on a host that ran the
+unchanged benches 1.9 to 2.6 times slower than the previous CI's (cal 301 s a draw against 123);
+scaled by the cal, about 212 core-minutes against the previous 191, over the plan's 2-core
+budget (pending key ci_time). The model at each corner: sndr_db 59.28 / 58.97 / 59.47 / 58.95 dB
+at tt / ss_cold / ff_hot / ff_hot_lo, tau_spread_ns 0.526 / 0.559 / 0.433 / 0.562; the sampler
+bench: msb_dip_hi_v 0.14 / 0.10 / 0.14 V and msb_dip_lo_v 0.24 / 0.23 / 0.25 V at tt / ss_cold /
+ff_hot (the low one is the leg NMOS's released charge, ahead of its dummy by a gate), vtop at the
+edge 0.161 to 1.019 V; the input capacitance 4.4 to 4.5 pF (20.9 pF before).
+
 ## Real-number model and its benches
 
 The model (model/tulsar_analog.sv, model/tulsar_model.sv) takes every number from a parameter

@@ -3,85 +3,87 @@
 
 ## Rows of the specification
 
-Every figure below is from `.ci/run` on a clean clone of 44ca272 (2026-12-25, 2 cores by `taskset -c 0,1`; make test 5906 s, SIGNOFF PASS for comparator_core and for tulsar), as the sign-off wrote it (spec/values.csv of each configuration); limits from the configurations. "Worst" is the value nearest to, or farthest past, a limit over the corners and mismatch samples.
+Every figure below is from `.ci/run` on a clean clone of d1ce303 (2026-12-26, 8 cores, empty HOME; make test 4399 s, SIGNOFF PASS for comparator_core and for tulsar), as the sign-off wrote it (spec/values.csv of each configuration); limits from the configurations. "Worst" is the value nearest to, or farthest past, a limit over the corners and mismatch samples.
 
 | row | limit | worst | where | values | view | status |
 |---|---|---|---|---|---|---|
 | core_decisions | at most 0 decisions | 0 decisions | tt | 3 | extracted layout | met |
 | core_powered | at most 62.5 ns | 33.2 ns | ss_cold | 3 | extracted layout | met |
-| comparator_sign | at most 0 decisions | 0 decisions | tt | 3 | extracted core, the rest schematic | met |
-| comparator_valid | at most 62.5 ns | 37.5 ns | ss_cold | 3 | extracted core, the rest schematic | met |
-| comparator_powered | at most 62.5 ns | 33.5 ns | tt | 3 | extracted core, the rest schematic | met |
+| comparator_sign | at most 0 decisions | 0 decisions | tt | 4 | extracted core, the rest schematic | met |
+| comparator_valid | at most 62.5 ns | 37.5 ns | ss_cold | 4 | extracted core, the rest schematic | met |
+| comparator_powered | at most 62.5 ns | 33.5 ns | tt | 4 | extracted core, the rest schematic | met |
 | staircase_typ | at most 1 LSB | 0 LSB | tt | 1 | extracted core, the rest schematic | met |
-| staircase_corners | at most 1 LSB | 0 LSB | tt | 3 | extracted core, the rest schematic | met |
-| calibration_time | at most 128 cycles | 66.55 cycles | tt | 3 | extracted core, the rest schematic | met |
-| supply_current | at most 200 uA | 59.82 uA | tt | 1 | extracted core, the rest schematic | met |
-| reference_current | printed | 14.01 uA | tt | 1 | extracted core, the rest schematic | printed (stretch) |
-| model_agreement | at most 1 LSB | 0 LSB | tt | 3 | model against the transistors (extracted core, the rest schematic) | met |
+| staircase_corners | at most 1 LSB | 0 LSB | tt | 4 | extracted core, the rest schematic | met |
+| calibration_time | at most 128 cycles | 66.55 cycles | tt | 4 | extracted core, the rest schematic | met |
+| supply_current | at most 200 uA | 59.3 uA | tt | 1 | extracted core, the rest schematic | met |
+| reference_current | printed | 14.75 uA | tt | 1 | extracted core, the rest schematic | printed (stretch) |
+| model_agreement | at most 1 LSB | 0 LSB | tt | 4 | model against the transistors (extracted core, the rest schematic) | met |
 | offset_after_trim | -0.6 to 0.6 mV | -0.4125 mV | tt sample 3 | 60 | extracted core, the rest schematic | met |
 | offset_sigma | at most 3 mV | 1.795 mV | ss_cold, sigma of 20 samples | 3 | extracted core, the rest schematic | met (stretch) |
 | trim_range | at least 13.5 mV | 16.66 mV | ss_cold sample 12 | 60 | extracted core, the rest schematic | met (stretch) |
-| bias_startup | at most 5 % | 0.005683 % | ff_hot | 3 | schematic | met |
-| model_dnl | at most 0.8 LSB | 0.425 LSB | ss_cold | 3 | model; parameters from the extracted core, the rest schematic | met |
-| model_inl | at most 1 LSB | 0.3676 LSB | tt | 3 | model; parameters from the extracted core, the rest schematic | met |
-| model_inl_stretch | at most 0.5 LSB | 0.3676 LSB | tt | 3 | model; parameters from the extracted core, the rest schematic | met (stretch) |
-| model_sndr | at least 56 dB | 56.09 dB | ss_cold | 3 | model; parameters from the extracted core, the rest schematic | met |
-| model_sndr_stretch | at least 59 dB | 56.09 dB | ss_cold | 3 | model; parameters from the extracted core, the rest schematic | missed (stretch) |
+| bias_startup | at most 5 % | 0.005683 % | ff_hot | 4 | schematic | met |
+| model_dnl | at most 0.8 LSB | 0.425 LSB | ss_cold | 4 | model; parameters from the extracted core, the rest schematic | met |
+| model_inl | at most 1 LSB | 0.3676 LSB | tt | 4 | model; parameters from the extracted core, the rest schematic | met |
+| model_inl_stretch | at most 0.5 LSB | 0.3676 LSB | tt | 4 | model; parameters from the extracted core, the rest schematic | met (stretch) |
+| model_sndr | at least 56 dB | 58.95 dB | ff_hot_lo | 4 | model; parameters from the extracted core, the rest schematic | met |
+| model_sndr_stretch | at least 59 dB | 58.95 dB | ff_hot_lo | 4 | model; parameters from the extracted core, the rest schematic | missed (stretch) |
 | logic_bench | at most 0 checks | 0 checks | tt | 1 | model and controller RTL (Icarus) | met |
 | logic_reset | at most 0 bits | 0 bits | tt | 1 | model and controller RTL (Icarus) | met |
 | flow_violations | at most 0 violations | 0 violations | tt | 1 | controller's routed layout (stock flow) | met |
 | flow_slack | at least 0 ns | 0.1266 ns | tt | 1 | controller's routed layout (stock flow) | met |
-| startup_released | at most 1 % | 6.7e-05 % | ff_hot | 3 | schematic | met |
+| startup_released | at most 1 % | 6.7e-05 % | ff_hot | 4 | schematic | met |
 | sampling_order_margin | at least 0.3 ns | 0.5197 ns | ff_hot | 3 | schematic | met |
-| bias_running | at least 0.3 uA | 0.7211 uA | ss_cold | 3 | schematic | met |
-| sampler_ron_flatness | at most 0.23 kOhm | 0.2229 kOhm | ss_cold | 3 | extracted core, the rest schematic | met |
-| vtop_floor | at least 0.1 V | 0.1566 V | tt | 3 | extracted core, the rest schematic | met |
-| vtop_ceiling | at most 1.06 V | 1.018 V | tt | 3 | extracted core, the rest schematic | met |
+| bias_running | at least 0.3 uA | 0.7211 uA | ss_cold | 4 | schematic | met |
+| sampler_ron_flatness | at most 0.23 kOhm | 0.203 kOhm | ss_cold | 3 | extracted core, the rest schematic | met |
+| vtop_floor | at least 0.1 V | 0.1607 V | ss_cold | 3 | extracted core, the rest schematic | met |
+| vtop_ceiling | at most 1.06 V | 1.019 V | ss_cold | 3 | extracted core, the rest schematic | met |
 | vtop_charge_kept | at most 0.6 fC | 0.1224 fC | ss_cold | 3 | extracted core, the rest schematic | met |
-| comparator_memory | at most 0.1 mV | 0.03206 mV | ff_hot | 3 | extracted core, the rest schematic | met |
+| comparator_memory | at most 0.1 mV | 0.03206 mV | ff_hot | 4 | extracted core, the rest schematic | met |
 | phases_gated | at most 0.1 V | 0.0005837 V | tt | 3 | schematic | met |
-| staircase_exact | at most 0 levels | 0 levels | tt | 3 | extracted core, the rest schematic | met |
-| first_setting_staircase | at most 1 setting | 1 setting | tt | 3 | extracted core, the rest schematic | met |
+| staircase_exact | at most 0 levels | 0 levels | tt | 4 | extracted core, the rest schematic | met |
+| first_setting_staircase | at most 1 setting | 1 setting | tt | 4 | extracted core, the rest schematic | met |
 | trim_settled | at most 1 % | 0.2523 % | ss_cold sample 1 | 60 | extracted core, the rest schematic | met |
 | trim_temperature_hold | -0.6 to 0.6 mV | -0.4005 mV | ss_cold sample 1 | 30 | extracted core, the rest schematic | met |
 | first_setting_cal | at most 1 setting | 1 setting | tt sample 1 | 60 | extracted core, the rest schematic | met |
+| sndr_margin | at least 58 dB | 58.95 dB | ff_hot_lo | 4 | model; parameters from the extracted core, the rest schematic | met |
 
 ## Electrical characteristics
 
-Figures from `.ci/run` on a clean clone of 44ca272 (2026-12-25, 2 cores by `taskset -c 0,1`; make test 5906 s, SIGNOFF PASS for comparator_core and for tulsar). Min and Max are over the corners (and mismatch samples) that each figure was run at, Typ is the typical corner's (the median of its samples). Conditions: VIN through 1 kOhm, VREF 1.0 V, CLK 16 MHz (1 MS/s).
+Figures from `.ci/run` on a clean clone of d1ce303 (2026-12-26, 8 cores, empty HOME; make test 4399 s, SIGNOFF PASS for comparator_core and for tulsar). Min and Max are over the corners (and mismatch samples) that each figure was run at, Typ is the typical corner's (the median of its samples). Conditions: VIN through 1 kOhm, VREF 1.0 V, CLK 16 MHz (1 MS/s).
 
 | parameter | figure | conditions | Min | Typ | Max | unit | view |
 |---|---|---|---|---|---|---|---|
 | wrong-sign decisions of the core alone at +/-1 mV, phases through 200 Ohm with 0.2 ns edges | core.errors | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | decisions | extracted layout |
 | longest unbroken time stage 2's rail current stays above 10% of its on-current, core alone | core.on_ns | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 33.1 | 33.15 | 33.2 | ns | extracted layout |
-| wrong-sign decisions at +/-0.5 mV, back to back, each after an opposite -/+0.5 V trial | comparator.errors | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | decisions | extracted core, the rest schematic |
-| from the cycle's start, where the output stage is switched on, to the latch output at 90% of its swing | comparator.valid_ns | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 33.25 | 34.1 | 37.5 | ns | extracted core, the rest schematic |
-| longest unbroken time that the preamplifier's switched output stage draws over 10% of its on-current (its first stage is static) | comparator.on_ns | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 33.4 | 33.5 | 33.5 | ns | extracted core, the rest schematic |
-| 8-step staircase through 1 kOhm: largest \|code - floor(1024 vin/vref)\|, every corner | staircase.code_error_max | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | LSB | extracted core, the rest schematic |
-| clock cycles from reset release to calibration done, whole converter | staircase.cal_cycles | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 66.17 | 66.55 | 66.55 | cycles | extracted core, the rest schematic |
-| analog supply current converting at 1 MS/s, reference current not counted | staircase.i_vdda_ua | tt 1.2 V, 27 C (judged); ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C (printed by the staircase bench, not judged) | 38.48 | 59.82 | 87.21 | uA | extracted core, the rest schematic |
-| reference current converting at 1 MS/s: printed, not counted | staircase.i_vref_ua | tt 1.2 V, 27 C (judged); ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C (printed by the staircase bench, not judged) | 13.48 | 14.01 | 14.75 | uA | extracted core, the rest schematic |
-| largest \|model code - transistor code\| over the staircase | staircase.model_diff_max | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | LSB | model against the transistors (extracted core, the rest schematic) |
+| wrong-sign decisions at +/-0.5 mV, back to back, each after an opposite -/+0.5 V trial | comparator.errors | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | decisions | extracted core, the rest schematic |
+| from the cycle's start, where the output stage is switched on, to the latch output at 90% of its swing | comparator.valid_ns | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 33.25 | 34.1 | 37.5 | ns | extracted core, the rest schematic |
+| longest unbroken time that the preamplifier's switched output stage draws over 10% of its on-current (its first stage is static) | comparator.on_ns | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 33.4 | 33.5 | 33.5 | ns | extracted core, the rest schematic |
+| 8-step staircase through 1 kOhm: largest \|code - floor(1024 vin/vref)\|, every corner | staircase.code_error_max | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | LSB | extracted core, the rest schematic |
+| clock cycles from reset release to calibration done, whole converter | staircase.cal_cycles | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 66.17 | 66.55 | 66.55 | cycles | extracted core, the rest schematic |
+| analog supply current converting at 1 MS/s, reference current not counted | staircase.i_vdda_ua | tt 1.2 V, 27 C (judged); ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C (printed by the staircase bench, not judged) | 37.98 | 59.3 | 86.71 | uA | extracted core, the rest schematic |
+| reference current converting at 1 MS/s: printed, not counted | staircase.i_vref_ua | tt 1.2 V, 27 C (judged); ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C (printed by the staircase bench, not judged) | 14.08 | 14.75 | 15.64 | uA | extracted core, the rest schematic |
+| largest \|model code - transistor code\| over the staircase | staircase.model_diff_max | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | LSB | model against the transistors (extracted core, the rest schematic) |
 | comparator input offset with the trim code found at start-up | cal.offset_after_mv | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -0.4125 | 0.0125 | 0.3625 | mV | extracted core, the rest schematic |
 | sigma of the untrimmed comparator offset (plan: 3 mV at most) | cal.offset_before_mv | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C; sigma of the samples | 1.429 | 1.517 | 1.795 | mV | extracted core, the rest schematic |
 | input-referred correction reachable at the nearer end of the 7-bit trim | cal.trim_range_mv | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 16.66 | 19.31 | 22.46 | mV | extracted core, the rest schematic |
-| bias current error 2 us after a 10 us supply ramp crosses 1.08 V | startup.bias_error_pct | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 6.476e-05 | 0.0001967 | 0.005683 | % | schematic |
-| worst \|DNL\| of 20 mismatch-derived capacitor draws | model.dnl_lsb | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.4238 | 0.4238 | 0.425 | LSB | model; parameters from the extracted core, the rest schematic |
-| worst \|INL\| of 20 mismatch-derived capacitor draws | model.inl_lsb | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.3671 | 0.3676 | 0.3676 | LSB | model; parameters from the extracted core, the rest schematic |
-| near-Nyquist SNDR with kT/C, comparator noise (estimated from .noise) and bench clock jitter, worst of the 20 draws | model.sndr_db | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 56.09 | 57.2 | 57.2 | dB | model; parameters from the extracted core, the rest schematic |
-| SNDR without the input TG's tracking lag, worst of 20 capacitor draws (model) | model.sndr_notrack_db | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 59.97 | 60.11 | 60.21 | dB | model; parameters from the extracted core, the rest schematic |
-| SFDR (carrier over the largest other bin) near Nyquist (497.8 kHz, 2039 cycles in 4096 conversions), worst of 20 capacitor draws | model.sfdr_db | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 61.19 | 63.9 | 63.9 | dBc | model; parameters from the extracted core, the rest schematic |
-| THD (harmonics 2 to 5) near Nyquist (497.8 kHz, 2039 cycles in 4096 conversions), worst of 20 capacitor draws | model.thd_db | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -62.65 | -62.65 | -59.27 | dBc | model; parameters from the extracted core, the rest schematic |
-| ENOB near Nyquist (497.8 kHz, 2039 cycles in 4096 conversions), (SNDR - 1.76 dB) / 6.02 dB, worst of 20 capacitor draws | model.enob_bits | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 9.025 | 9.21 | 9.21 | bits | model; parameters from the extracted core, the rest schematic |
-| SNDR at 16.4 kHz (67 cycles in 4096 conversions), worst of 20 capacitor draws | model.sndr_lf_db | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 59.9 | 60.07 | 60.15 | dB | model; parameters from the extracted core, the rest schematic |
-| SFDR at 16.4 kHz (67 cycles in 4096 conversions), worst of 20 capacitor draws | model.sfdr_lf_db | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 71.49 | 71.73 | 71.89 | dBc | model; parameters from the extracted core, the rest schematic |
-| THD (harmonics 2 to 5) at 16.4 kHz (67 cycles in 4096 conversions), worst of 20 capacitor draws | model.thd_lf_db | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -70.79 | -70.68 | -70.61 | dBc | model; parameters from the extracted core, the rest schematic |
-| ENOB at 16.4 kHz (67 cycles in 4096 conversions), worst of 20 capacitor draws | model.enob_lf_bits | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 9.659 | 9.686 | 9.7 | bits | model; parameters from the extracted core, the rest schematic |
-| comparator input-referred noise, .noise estimate of the preamplifier in its amplify state | model.noise_uv | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 114.4 | 123 | 129.8 | uV rms | model; parameters from the extracted core, the rest schematic |
-| tracking time constant through the 1 kOhm source at VIN = 0 | model.tau0_ns | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 20.15 | 21.09 | 22 | ns | model; parameters from the extracted core, the rest schematic |
-| tracking time constant through the 1 kOhm source at VIN = 0.5 V | model.tau05_ns | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 21 | 21.16 | 21.53 | ns | model; parameters from the extracted core, the rest schematic |
-| tracking time constant through the 1 kOhm source at VIN = 1.0 V | model.tau1_ns | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 19.38 | 20.27 | 21.34 | ns | model; parameters from the extracted core, the rest schematic |
-| comparator trim step, input-referred | model.step_mv | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.2864 | 0.3109 | 0.3264 | mV | model; parameters from the extracted core, the rest schematic |
+| bias current error 2 us after a 10 us supply ramp crosses 1.08 V | startup.bias_error_pct | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 6.476e-05 | 0.0001967 | 0.005683 | % | schematic |
+| worst \|DNL\| of 20 mismatch-derived capacitor draws | model.dnl_lsb | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.4238 | 0.4238 | 0.425 | LSB | model; parameters from the extracted core, the rest schematic |
+| worst \|INL\| of 20 mismatch-derived capacitor draws | model.inl_lsb | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.3671 | 0.3676 | 0.3676 | LSB | model; parameters from the extracted core, the rest schematic |
+| near-Nyquist SNDR with kT/C, comparator noise (estimated from .noise) and bench clock jitter, worst of the 20 draws | model.sndr_db | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 58.95 | 59.28 | 59.47 | dB | model; parameters from the extracted core, the rest schematic |
+| SNDR without the input TG's tracking lag, worst of 20 capacitor draws (model) | model.sndr_notrack_db | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 59.85 | 60.11 | 60.21 | dB | model; parameters from the extracted core, the rest schematic |
+| SFDR (carrier over the largest other bin) near Nyquist (497.8 kHz, 2039 cycles in 4096 conversions), worst of 20 capacitor draws | model.sfdr_db | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 65.97 | 67.76 | 68.52 | dBc | model; parameters from the extracted core, the rest schematic |
+| THD (harmonics 2 to 5) near Nyquist (497.8 kHz, 2039 cycles in 4096 conversions), worst of 20 capacitor draws | model.thd_db | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -67.43 | -65.56 | -64.86 | dBc | model; parameters from the extracted core, the rest schematic |
+| ENOB near Nyquist (497.8 kHz, 2039 cycles in 4096 conversions), (SNDR - 1.76 dB) / 6.02 dB, worst of 20 capacitor draws | model.enob_bits | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 9.499 | 9.555 | 9.586 | bits | model; parameters from the extracted core, the rest schematic |
+| SNDR at 16.4 kHz (67 cycles in 4096 conversions), worst of 20 capacitor draws | model.sndr_lf_db | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 59.87 | 60.02 | 60.16 | dB | model; parameters from the extracted core, the rest schematic |
+| SFDR at 16.4 kHz (67 cycles in 4096 conversions), worst of 20 capacitor draws | model.sfdr_lf_db | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 71.29 | 71.35 | 71.48 | dBc | model; parameters from the extracted core, the rest schematic |
+| THD (harmonics 2 to 5) at 16.4 kHz (67 cycles in 4096 conversions), worst of 20 capacitor draws | model.thd_lf_db | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -70.76 | -70.68 | -70.55 | dBc | model; parameters from the extracted core, the rest schematic |
+| ENOB at 16.4 kHz (67 cycles in 4096 conversions), worst of 20 capacitor draws | model.enob_lf_bits | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 9.652 | 9.677 | 9.702 | bits | model; parameters from the extracted core, the rest schematic |
+| comparator input-referred noise, .noise estimate of the preamplifier in its amplify state | model.noise_uv | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 114.4 | 123 | 133.7 | uV rms | model; parameters from the extracted core, the rest schematic |
+| tracking lag at the plates (charge-weighted) through the 1 kOhm source at VIN = 0 | model.tau0_ns | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 4.263 | 4.474 | 4.641 | ns | model; parameters from the extracted core, the rest schematic |
+| tracking lag at the plates (charge-weighted) through the 1 kOhm source at VIN = 0.5 V | model.tau05_ns | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 4.529 | 4.719 | 4.994 | ns | model; parameters from the extracted core, the rest schematic |
+| tracking lag at the plates (charge-weighted) through the 1 kOhm source at VIN = 1.0 V | model.tau1_ns | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 3.967 | 4.207 | 4.435 | ns | model; parameters from the extracted core, the rest schematic |
+| tracking lag's spread at the plates over VIN 0 to 1.0 V (largest minus smallest of nine levels) | model.tau_spread_ns | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.433 | 0.526 | 0.562 | ns | model; parameters from the extracted core, the rest schematic |
+| comparator trim step, input-referred | model.step_mv | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.2864 | 0.3109 | 0.3264 | mV | model; parameters from the extracted core, the rest schematic |
 | failed checks of the self-checking bench around the model; a run that checks nothing counts one | rtl.failures | logic simulation in Icarus, on which no transistor corner bears | 0 | 0 | 0 | checks | model and controller RTL (Icarus) |
 | output bits unknown after reset in Icarus | rtl.unknown_outputs | logic simulation in Icarus, on which no transistor corner bears | 0 | 0 | 0 | bits | model and controller RTL (Icarus) |
 | routing and DRC violations of the controller after the stock flow | flow.violations | the flow judges its own routed layout, on which no transistor corner bears | 0 | 0 | 0 | violations | controller's routed layout (stock flow) |
@@ -90,24 +92,28 @@ Figures from `.ci/run` on a clean clone of 44ca272 (2026-12-25, 2 cores by `task
 | hold slack at the slow Liberty corner (1.08 V, 125 C), 5% derate | flow.hold_slack_slow_ns | the flow places, routes and times the controller at its own slow and fast Liberty corners | 0.3666 | 0.3666 | 0.3666 | ns | controller's routed layout (stock flow) |
 | setup slack (recovery included) at the fast Liberty corner (1.32 V, -40 C), 5% derate | flow.setup_slack_fast_ns | the flow places, routes and times the controller at its own slow and fast Liberty corners | 8.937 | 8.937 | 8.937 | ns | controller's routed layout (stock flow) |
 | hold slack at the fast Liberty corner (1.32 V, -40 C), 5% derate | flow.hold_slack_fast_ns | the flow places, routes and times the controller at its own slow and fast Liberty corners | 0.1266 | 0.1266 | 0.1266 | ns | controller's routed layout (stock flow) |
-| start-up device current 40 us after the supply ramp, over the bias branch current | startup.startup_off_pct | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 4.781e-13 | 8.453e-08 | 6.7e-05 | % | schematic |
+| start-up device current 40 us after the supply ramp, over the bias branch current | startup.startup_off_pct | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 4.781e-13 | 8.453e-08 | 6.7e-05 | % | schematic |
 | smaller of the two steps of the sampling edge: top switches to input switch, input switch to dac_en | clkgen.margin_min_ns | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.5197 | 0.6919 | 1.052 | ns | schematic |
-| unit mirror current of the bias placed in its running state, the start-up row's reference | startup.i_ref_ua | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.7211 | 1.118 | 1.594 | uA | schematic |
-| Ron max - min of the input TG plus the bus leg over VIN 0..1 V (DC sweep, 10 uA) | sampler.ron_spread_kohm | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.03831 | 0.06236 | 0.2229 | kOhm | extracted core, the rest schematic |
-| lowest vtop from the top switches' opening to the end of the MSB trial, VIN 1.0 V and 0 | sampler.vtop_min_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.1566 | 0.1566 | 0.1624 | V | extracted core, the rest schematic |
-| highest vtop from the top switches' opening to the end of the MSB trial, VIN 1.0 V and 0, transients included | sampler.vtop_max_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 1.015 | 1.018 | 1.018 | V | extracted core, the rest schematic |
+| unit mirror current of the bias placed in its running state, the start-up row's reference | startup.i_ref_ua | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.7211 | 1.118 | 1.594 | uA | schematic |
+| Ron max - min of the input TG plus the bus leg over VIN 0..1 V (DC sweep, 10 uA) | sampler.ron_spread_kohm | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.01518 | 0.05406 | 0.203 | kOhm | extracted core, the rest schematic |
+| lowest vtop from the top switches' opening to the end of the MSB trial, VIN 1.0 V and 0 | sampler.vtop_min_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.1607 | 0.162 | 0.1644 | V | extracted core, the rest schematic |
+| highest vtop from the top switches' opening to the end of the MSB trial, VIN 1.0 V and 0, transients included | sampler.vtop_max_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 1.016 | 1.018 | 1.019 | V | extracted core, the rest schematic |
 | vtop's drift after the trial settles, scaled to a 62.5 ns cycle, x 2.4 pF; worst of VIN 1.0 V and 0 | sampler.q_lost_fc | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.0936 | 0.0936 | 0.1224 | fC | extracted core, the rest schematic |
-| input capacitance VIN's source charges while tracking: charge over a 0 to 1.0 V step, settled current's share taken off | sampler.cin_up_pf | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 20.47 | 20.91 | 21.5 | pF | extracted core, the rest schematic |
-| input capacitance VIN's source charges while tracking: charge over a 1.0 V to 0 step, settled current's share taken off | sampler.cin_dn_pf | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 18.62 | 19.31 | 20.07 | pF | extracted core, the rest schematic |
-| charge through VIN's source at the sampling edge (1 ns before to 10 ns after), VIN 1.0 V; positive into the macro | sampler.q_edge_hi_fc | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -139.1 | -130.3 | -120.7 | fC | extracted core, the rest schematic |
-| charge through VIN's source at the sampling edge (1 ns before to 10 ns after), VIN 0; positive into the macro | sampler.q_edge_lo_fc | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 21.67 | 25.52 | 25.52 | fC | extracted core, the rest schematic |
-| input current once tracking has settled (20 ns before the sampling edge), VIN 1.0 V; positive into the macro | sampler.i_track_hi_ua | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.07222 | 0.0894 | 0.1799 | uA | extracted core, the rest schematic |
-| input current once tracking has settled (20 ns before the sampling edge), VIN 0; positive into the macro | sampler.i_track_lo_ua | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -0.4205 | -0.08348 | -0.03907 | uA | extracted core, the rest schematic |
-| input-referred shift left by the previous opposite 0.5 V trial at the latch's start (inputs floating, trials by bottom-plate steps) | comparator.memory_mv | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.001524 | 0.001524 | 0.03206 | mV | extracted core, the rest schematic |
+| input capacitance VIN's source charges while tracking: charge over a 0 to 1.0 V step, settled current's share taken off | sampler.cin_up_pf | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 4.407 | 4.41 | 4.508 | pF | extracted core, the rest schematic |
+| input capacitance VIN's source charges while tracking: charge over a 1.0 V to 0 step, settled current's share taken off | sampler.cin_dn_pf | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 3.629 | 3.785 | 3.94 | pF | extracted core, the rest schematic |
+| charge through VIN's source at the sampling edge (1 ns before to 10 ns after), VIN 1.0 V; positive into the macro | sampler.q_edge_hi_fc | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -117.2 | -105.9 | -91 | fC | extracted core, the rest schematic |
+| charge through VIN's source at the sampling edge (1 ns before to 10 ns after), VIN 0; positive into the macro | sampler.q_edge_lo_fc | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -12.12 | 6.745 | 46.03 | fC | extracted core, the rest schematic |
+| input current once tracking has settled (20 ns before the sampling edge), VIN 1.0 V; positive into the macro | sampler.i_track_hi_ua | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.0673 | 0.07316 | 0.1239 | uA | extracted core, the rest schematic |
+| input current once tracking has settled (20 ns before the sampling edge), VIN 0; positive into the macro | sampler.i_track_lo_ua | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -0.3079 | -0.06493 | -0.03473 | uA | extracted core, the rest schematic |
+| MSB plate's excursion outside its tracked and driven levels at the sampling edge, VIN 1.0 V | sampler.msb_dip_hi_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.1039 | 0.1358 | 0.14 | V | extracted core, the rest schematic |
+| MSB plate's excursion outside its tracked and driven levels at the sampling edge, VIN 0 | sampler.msb_dip_lo_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.2268 | 0.2423 | 0.2492 | V | extracted core, the rest schematic |
+| vtop's lowest in the 10 ns after the top switches open, VIN 1.0 V and 0 | sampler.vtop_edge_min_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.1607 | 0.1621 | 0.1645 | V | extracted core, the rest schematic |
+| vtop's highest in the 10 ns after the top switches open, VIN 1.0 V and 0 | sampler.vtop_edge_max_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 1.014 | 1.017 | 1.019 | V | extracted core, the rest schematic |
+| input-referred shift left by the previous opposite 0.5 V trial at the latch's start (inputs floating, trials by bottom-plate steps) | comparator.memory_mv | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.001524 | 0.001524 | 0.03206 | mV | extracted core, the rest schematic |
 | highest phi_amp or phi_lat in the cycles the comparator enable leaves idle | clkgen.idle_phase_v | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0.0004791 | 0.0005837 | 0.0005837 | V | schematic |
-| staircase levels at least 0.3 LSB from a transition whose code is not exactly floor(1024 vin / vref) | staircase.exact_misses | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | levels | extracted core, the rest schematic |
-| integration setting the staircase ran through on; 1 is the configuration's own | staircase.setting | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 1 | 1 | 1 | setting | extracted core, the rest schematic |
+| staircase levels at least 0.3 LSB from a transition whose code is not exactly floor(1024 vin / vref) | staircase.exact_misses | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0 | 0 | levels | extracted core, the rest schematic |
+| integration setting the staircase ran through on; 1 is the configuration's own | staircase.setting | ff_hot 1.32 V, 85 C; ff_hot_lo 1.08 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 1 | 1 | 1 | setting | extracted core, the rest schematic |
 | trim unit current through the controller's first trial cycle against the last cycle of its search, 100 \|I(first) - I(end)\| / I(end) | cal.trim_settled_pct | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 0 | 0.0272 | 0.2523 | % | extracted core, the rest schematic |
 | the preamplifier's share of the offset (static, amplify state) at 85 C with the code found at -40 C, and at -40 C with the code found at 85 C, same draw | temphold.offset_mv | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | -0.4005 | -0.1389 | 0.1128 | mV | extracted core, the rest schematic |
 | integration setting each cal draw ran through on; 1 is the configuration's own | cal.setting | ff_hot 1.32 V, 85 C; ss_cold 1.08 V, -40 C; tt 1.2 V, 27 C | 1 | 1 | 1 | setting | extracted core, the rest schematic |
-| Walden figure of merit (I_VDDA x VDDA + I_VREF x VREF) / (2^ENOB x fs), derived: staircase.i_vdda_ua 59.82 uA and staircase.i_vref_ua 14.01 uA (transistors) with model.enob_bits 9.21 bits (the model's near-Nyquist ENOB, worst of 20 capacitor draws); it mixes a transistor-level current with the model's ENOB | FOM (derived) | tt 1.2 V, 27 C; VDDA 1.2 V, VREF 1 V, fs 1 MS/s | | 144.9 | | fJ/conversion-step | derived: currents from the extracted core, the rest schematic, ENOB from the model; parameters from the extracted core, the rest schematic |
+| Walden figure of merit (I_VDDA x VDDA + I_VREF x VREF) / (2^ENOB x fs), derived: staircase.i_vdda_ua 59.3 uA and staircase.i_vref_ua 14.75 uA (transistors) with model.enob_bits 9.555 bits (the model's near-Nyquist ENOB, worst of 20 capacitor draws); it mixes a transistor-level current with the model's ENOB | FOM (derived) | tt 1.2 V, 27 C; VDDA 1.2 V, VREF 1 V, fs 1 MS/s | | 114.2 | | fJ/conversion-step | derived: currents from the extracted core, the rest schematic, ENOB from the model; parameters from the extracted core, the rest schematic |
