@@ -648,8 +648,8 @@ ss_bcs_cold,ff_wcs_hot`):
 | ff, wcs passives, 1.32 V, 85 C | 59.49, 60.00, 0.427, 0.425 | 0.015, 0.161, 1.025, 0.099, -0.67, 1.34 |
 
 Staircase (`staircase`, the same commands): ff, 1.08 V, 85 C, every level exact (code_error_max
-0, exact_misses 0); ss, 1.08 V, 85 C, every level exact on the network with 2/4 um top
-switches (the run on the committed 8/16 um is below, in the closing runs). Comparator: the bench
+0, exact_misses 0); ss, 1.08 V, 85 C, every level exact (the same two figures 0; also on the
+network with 2/4 um top switches). Comparator: the bench
 holds none of the blocks this work changed; at ss 1.08 V 85 C and ff 1.08 V 85 C it read errors
 0, trials_bad 0, valid_ns 35.5 / 33.8, on_ns 33.65 / 33.5, memory_mv 0.0006 / 0.025, the same
 as on eb175e0 above. Every row met at each crossing; sndr_margin (58 dB) met at each, the
